@@ -1,0 +1,33 @@
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+SIZES := design/ldo.sizes.tcl
+CELLS := ldo_pass ldo_divider
+PACKAGE := $(wildcard tcl/ldosizer/*.tcl)
+
+.PHONY: all netlist layout check-guard-ring test clean
+
+all: netlist layout
+
+netlist: build/cells/ldo_pass.spice
+
+build/cells/ldo_pass.spice: $(SIZES) $(PACKAGE) bin/ldo-sizer
+	bin/ldo-sizer netlist $(SIZES) --out build/cells
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(SIZES) $(PACKAGE)
+	@mkdir -p build/gds build/layout/$*
+	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 \
+		|| { tail -n 30 magic.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+check-guard-ring: build/gds/ldo_pass.gds
+	$(PYTHON_EXE) layout/guard_ring.py build/gds/ldo_pass.gds
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/ldo.toml
+
+clean:
+	rm -rf build

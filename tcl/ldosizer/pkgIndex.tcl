@@ -1,0 +1,6 @@
+package ifneeded ldosizer 0.1 [list apply {{dir} {
+    foreach file {sizes.tcl netlist.tcl} {
+        source [file join $dir $file]
+    }
+    package provide ldosizer 0.1
+}} $dir]
