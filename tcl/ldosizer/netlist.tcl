@@ -2,7 +2,26 @@ namespace eval ldosizer::netlist {
     namespace export pass divider write
 
     variable pmos sky130_fd_pr__pfet_g5v0d10v5
-    variable resistor sky130_fd_pr__res_xhigh_po_1p41
+
+    # the kit draws res_xhigh_po only with these bodies, one model each
+    variable resistor_bodies {
+        0.35 sky130_fd_pr__res_xhigh_po_0p35
+        0.69 sky130_fd_pr__res_xhigh_po_0p69
+        1.41 sky130_fd_pr__res_xhigh_po_1p41
+        2.85 sky130_fd_pr__res_xhigh_po_2p85
+        5.73 sky130_fd_pr__res_xhigh_po_5p73
+    }
+}
+
+proc ldosizer::netlist::resistor {width} {
+    variable resistor_bodies
+    foreach {body model} $resistor_bodies {
+        if {abs($width - $body) < 1e-6} {
+            return $model
+        }
+    }
+    return -code error -errorcode {LDOSIZER NETLIST} \
+        "divider.unit_width = $width um is not a res_xhigh_po body of the kit ([dict keys $resistor_bodies] um)"
 }
 
 proc ldosizer::netlist::number {value} {
@@ -29,8 +48,7 @@ proc ldosizer::netlist::pass {sizes source} {
 # R_F1 is one third of the units in series from sense to fb, R_F2 the other
 # two thirds from fb to vss. Dummies have both ends and the body on vss.
 proc ldosizer::netlist::divider {sizes source} {
-    variable resistor
-    set width [number [dict get $sizes divider unit_width]]
+    set resistor [resistor [dict get $sizes divider unit_width]]
     set length [number [dict get $sizes divider unit_length]]
     set units [dict get $sizes divider units]
     set upper [expr {$units / 3}]
@@ -44,10 +62,10 @@ proc ldosizer::netlist::divider {sizes source} {
     lappend nodes vss
     for {set i 0} {$i < $units} {incr i} {
         set name [expr {$i < $upper ? "XRF1_[expr {$i + 1}]" : "XRF2_[expr {$i - $upper + 1}]"}]
-        append text "$name [lindex $nodes $i] [lindex $nodes $i+1] vss $resistor w=$width l=$length\n"
+        append text "$name [lindex $nodes $i] [lindex $nodes $i+1] vss $resistor l=$length\n"
     }
     for {set i 1} {$i <= [dict get $sizes divider dummies]} {incr i} {
-        append text "XDUMMY_$i vss vss vss $resistor w=$width l=$length\n"
+        append text "XDUMMY_$i vss vss vss $resistor l=$length\n"
     }
     append text ".ends ldo_divider\n"
     return $text

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of the block was reviewed twice before any circuit was simulated. The first review had nine findings, each of which changed the plan. The second review added four cases, which are entered here where they hold. This table follows each finding to the part of the project that fixes it and to the test or run that shows the fix. "Exists" says whether that test or run is in the project now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - A deck cannot insert a loop probe inside the extracted cell, so with the divider top joined to vout inside the block the main loop cannot be broken and the phase margin cannot be measured.
+     - blocking
+     - The block has a fifth port, sense, that carries only the top of R_F1. Benches join sense to vout at the load and place the probe between them. The divider cell ``ldo_divider`` has sense as its own port.
+     - The loop bench prints six phase margins on the extracted view, and the R_CC shorted fault must fail the phase margin row.
+     - no (build:bench_loop, build:fault_rcc_shorted)
+   * - 2
+     - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
+     - high
+     - The highest pass-gate voltage comes from a pass device sweep at ff and fs, 125 C. The second stage pull-up is sized to reach it, and a longer pass device is considered.
+     - The dc bench prints vin minus the pass-gate voltage at IL = 0, and a sizer test refuses a looser target.
+     - no (build:gmid_tables, build:bench_dc, build:sizer)
+   * - 3
+     - Fixed 0.5 V biases for the TREC devices leave MO1 leaking at sf, 125 C and MU1 dead at sf, -40 C.
+     - high
+     - V_P and V_N come from diode-connected replicas of MU1 and MO1 shifted 100 to 150 mV toward cut-off, so each rests near 50 nA at every corner.
+     - load_step with and without C_D2 at tt, 27 C and sf, -40 C, and the MO1 and MU3 currents printed by the dc bench at 125 C.
+     - no (build:layout_trec, build:bench_load_step)
+   * - 4
+     - After a long 20 mA load is released, C_D1 holds MO1 on for the gigaohm time constant of its gate, and tens of microamps flow from vin long after the edge. The dc bench cannot see this.
+     - high
+     - Every quasi-floating gate returns within 10 us, and the load_step bench measures the vin current 90 to 100 us after a release, judged by the binding row iq_after_release.
+     - The iq_after_release row at every corner.
+     - no (ldo:spec:iq_after_release, build:bench_load_step)
+   * - 5
+     - A separate output pole 1/(R3 C3) in the equation model counts the output node twice, since C_CB already splits it, and shows a margin near zero where the paper reports at least 53 degrees.
+     - high
+     - GBW and phase margin come from a nodal solution of the small-signal network, cut at sense. Equations 3 to 7 stay as printed terms.
+     - A two-node Miller circuit against a hand calculation, and the model against probe table at tt, 27 C.
+     - no (build:equation_model, build:model_vs_probe)
+   * - 6
+     - With 0.35 um divider units and a small input pair, mismatch alone gives a sigma of vout near 20 mV, so 30 samples all pass the 36 mV window only rarely.
+     - high
+     - The divider uses res_xhigh_po units with the 1.41 um body, 135.4 um long, as drawn in ``ldo_divider``. The input pair is sized for area as well as gm/ID, and the sizer refuses an estimate above 9 mV.
+     - The vout_low_mc and vout_high_mc rows, and a sizer test of the divider estimate against a 100-seed ngspice run.
+     - no (ldo:spec:vout_low_mc, ldo:spec:vout_high_mc, build:sizer)
+   * - 7
+     - The first CI plan ran over the 60 minute limit on two cores.
+     - high
+     - Benches share conditions, the supply rejection comes from the loop bench, a load step run is held to 15 s and stretch rows run at three corners in CI.
+     - doc/runtime.md records the check times of the first extracted cell under two cores.
+     - in part (``ldo_pass`` only)
+   * - 8
+     - gm/ID is not single-valued, so a lookup can land on the leakage branch below the peak with a current six decades off.
+     - medium
+     - The table reader keeps only the branch above the peak, refuses requests above 95% of it, and sizes weak-inversion devices by ID/W.
+     - tcltest cases at 15 S/A, 18.3 S/A, on the plateau, and with a garbled table.
+     - no (build:gmid_tables)
+   * - 9
+     - The load regulation limit equals 0.1 ohm, so a few squares of output metal between the divider tap and the load use it up.
+     - medium
+     - The divider sees vout through its own sense port, the vout pin sits at the middle of its strap, and the cells are extracted with R and C.
+     - The dc bench on the R and C extracted view, with sense joined at the load and with 0.5 ohm added between the vout pin and the load.
+     - no (build:bench_dc); both cells are extracted with R and C
+
+Second review
+-------------
+
+All four cases hold against the plan. None of the parts they concern is built yet, so each rule below is written into the part's description here and each case stands in signoff/pending as a ``miss:`` row until its bench exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 23 10
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Test or run
+     - Exists
+   * - 1
+     - A fast rise of vin with MU1's gate tied to vout through C_D2 raises MU1's VSG by most of the step, so the undershoot path turns on and drives vout up toward vin.
+     - The undershoot path must not respond to vin. MU1's current is compared with that of a copy whose coupling capacitor goes to vss, so a vin step cancels.
+     - A vin_step bench raises vin from 2.0 to 3.0 V in 1 us at IL = 0 and prints an overshoot judged against the 200 mV limit.
+     - no (miss:review2_vin_step)
+   * - 2
+     - After a 2 us load pulse, C_D1 has pulled MO1's gate about 1 V below V_N, and the gate has not recovered by the release, so the overshoot path is off when it is needed.
+     - MO1's gate must not fall appreciably below V_N, for instance by a follower clamp.
+     - The load_step bench adds a release 2 us after reaching 20 mA and prints overshoot_mv for it, judged by the overshoot row.
+     - no (miss:review2_short_pulse)
+   * - 3
+     - The probe at sense breaks only the divider path. An unstable inner loop through C_CB or C_D2 puts right-half-plane poles in the return ratio, and a margin above 45 degrees then proves nothing. The only binding transient runs at C_L = 100 pF.
+     - The loop bench also applies a small load-current pulse in a transient at each of its six conditions and prints pm_deg as 0 where the ringing does not decay.
+     - The loop bench at every corner.
+     - no (miss:review2_inner_loop)
+   * - 4
+     - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
+     - Each R_QFG is a res_xhigh_po resistor of about 8 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
+     - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s.
+     - the probe only (miss:review2_pseudo_resistor)

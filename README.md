@@ -1,0 +1,47 @@
+# lic-ldo-sizer
+
+lic-ldo-sizer sizes output-capacitorless LDO regulators on SKY130 and carries one of them, a three-stage class AB LDO after "Three-Stage CMOS LDO with Optimized Power and Dynamic Performance for Portable Devices" (section 2), through layout and sign-off. The regulator takes 2.0 to 3.0 V on vin, gives 1.8 V on vout from a 1.2 V reference, and serves 0 to 20 mA into 0 to 100 pF with no external capacitor.
+
+The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. This release has two cells of the block, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. The rest of the block is listed in signoff/pending.
+
+## Set-up
+
+Two commands do everything, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | writes the netlists to build/cells/ and draws the layouts into build/gds/ |
+| `make test` | runs the tcltest suite (tests/all.tcl), then `signoff run signoff/ldo.toml` |
+
+The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 with tcllib | the package and its tests |
+| ngspice 45 | benches and probes |
+| Magic 8.3 | layout, extraction |
+| Netgen | LVS, through signoff |
+| KLayout and a Python with its `klayout` module, named by `PYTHON_EXE` | DRC through signoff, the guard ring check |
+| OpenVAF, xschem | the Verilog-A and symbol views of a later release |
+| `signoff` | sign-off; required |
+
+`signoff run signoff/ldo.toml` is the project's sign-off. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not yet built or met.
+
+.ci/run installs missing tools from Debian's packages (tcl8.6, tcllib, ngspice, magic, netgen-lvs, klayout) and the `klayout` module from PyPI where `PYTHON_EXE` lacks it, then runs both commands and prints signoff/pending.
+
+## Commands
+
+| Command | Reads | Writes |
+|---|---|---|
+| `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | ldo_pass.spice and ldo_divider.spice in cells/ or FOLDER |
+| `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
+| `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
+
+The committed netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/cells/.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | the review findings, their fixes and the tests that cover them |
+| doc/runtime.md | measured run times of the checks and of one transient |
