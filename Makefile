@@ -16,8 +16,11 @@ build/cells/ldo_pass.spice: $(SIZES) $(PACKAGE) bin/ldo-sizer
 
 layout: $(CELLS:%=build/gds/%.gds)
 
+# Magic exits 0 when a script fails, so the old GDS is removed first and a
+# missing one afterwards is the failure.
 build/gds/%.gds: layout/%.tcl $(SIZES) $(PACKAGE)
 	@mkdir -p build/gds build/layout/$*
+	@rm -f $@
 	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 \
 		|| { tail -n 30 magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
