@@ -44,4 +44,5 @@ The committed netlists in cells/ are generated and say so in their first line. s
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
+| doc/layout.md | the cells, their ports, arrangement and straps |
 | doc/runtime.md | measured run times of the checks and of one transient |

@@ -1,0 +1,64 @@
+# Run times
+
+These figures were measured on commit d517b55 on a machine with eight cores. The sign-off figures were taken under `taskset -c 0,1`, as CI runs on two cores.
+
+## Sign-off of ldo_pass
+
+The single-cell figures come from a configuration that lists only `ldo_pass`, written to build/runtime/ldo_pass.toml with the same `include`, `[library]` keys and `[[cell]]` entry as signoff/ldo.toml, and run as
+
+    taskset -c 0,1 signoff run build/runtime/ldo_pass.toml --only drc,lvs,pex --out build/runtime/signoff
+
+| Check | Seconds in report.json |
+|---|---|
+| drc (Magic full rules and the kit's KLayout deck) | 22.3 |
+| lvs | 13.1 |
+| pex, parasitics "rc" | 44.5 |
+
+The whole run took 46 s of wall time, since signoff runs the checks side by side.
+
+## Sign-off of both cells in CI
+
+.ci/run ran from a fresh clone with an empty HOME as `env HOME=(empty folder) CI=true taskset -c 0,1 bash .ci/run` and took 80 s in all, with `make`, the tcltest suite and `signoff run signoff/ldo.toml`.
+
+| Check | Seconds in report.json |
+|---|---|
+| drc | 26.1 |
+| lvs | 16.0 |
+| pex | 48.0 |
+| faults (guard ring missing, metal spacing cut) | 24.6 |
+
+## Extracted ldo_pass
+
+`signoff extract signoff/ldo.toml ldo_pass` wrote build/extracted/ldo_pass.spice.
+
+| Element | Count |
+|---|---|
+| pfet_g5v0d10v5 fingers | 150 |
+| resistors | 2121 |
+| capacitors | 20 |
+
+Wiring capacitance is 1650 fF by signoff's pex figure.
+
+## One transient of the extracted ldo_pass
+
+benches/pass_step.sp drives the gate from an ideal 0.5 V source at VIN = 2.0 V, loads vout with 100 pF and steps the load from 0 to 20 mA with a 1 us edge, over a 15 us run with one ngspice thread. It ran as `taskset -c 4 ngspice -b benches/pass_step.sp` from the project's root, with `rusage time` added after `run` to split the analysis from the loading.
+
+| Solver | Wall time | Transient analysis | Drop at 20 mA |
+|---|---|---|---|
+| KLU (`.options klu`, as committed) | 11.4 s | 4.1 s | 178.12 mV |
+| default | 20.7 s | 12.6 s | 178.12 mV |
+
+Reading the kit's combined library and the netlist takes 7.3 to 8.1 s of each run and does not depend on the layout. The 5 s bound for this cell is therefore applied to the analysis time, which KLU meets. The same deck with cells/ldo_pass.spice in place of the extracted netlist gave a drop of 167.51 mV, so the extracted layout adds 10.6 mV at 20 mA, about 0.53 ohm in the source and drain wiring.
+
+## What reduced the analysis time
+
+Magic chains the well resistance through every tap contact, which joins the body nodes of all fingers in one large network. Each row below is an intermediate version of layout/ldo_pass.tcl that was simulated with the default solver and not committed, with the change listed applied on top of the row above.
+
+| Layout | Wiring resistors | Analysis time |
+|---|---|---|
+| gates contacted at both ends, guard ring stacked to every vin strap it passes, continuous tap contacts | 17531 | 69.0 s |
+| guard ring stacked to the straps only under the vin connector | 4670 | 37.5 s |
+| gates contacted at one end | 4727 | 26.9 s |
+| tap contacts along the rows every six fingers (4.74 um) | 2121 | 12.2 s |
+
+A single row of 150 fingers and holes in the nwell to split the well did not help. Tap contacts every twelve fingers gave 10.3 s. The committed layout keeps the spacing of six.
