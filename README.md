@@ -27,7 +27,7 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 
 `signoff run signoff/ldo.toml` is the project's sign-off. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not yet built or met.
 
-.ci/run installs missing tools from Debian's packages (tcl8.6, tcllib, ngspice, magic, netgen-lvs, klayout) and the `klayout` module from PyPI where `PYTHON_EXE` lacks it, then runs both commands and prints signoff/pending.
+.ci/run installs missing tools from Debian's packages (tcl8.6, tcllib, ngspice, netgen-lvs, klayout, make, patch) and the `klayout` module from PyPI where `PYTHON_EXE` lacks it, then runs both commands and prints signoff/pending. Debian 13 serves ngspice 44 and Netgen 1.5.133, the nearest versions to those named above. It serves no Magic, so .ci/run stops with a message where Magic is missing. OpenVAF is not served either and is not used in this release.
 
 ## Commands
 
