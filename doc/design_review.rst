@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was reviewed twice before any circuit was simulated. The first review had nine findings, each of which changed the plan. The second review added four cases, which are entered here where they hold. This table follows each finding to the part of the project that fixes it and to the test or run that shows the fix. "Exists" says whether that test or run is in the project now.
+Two reviews of the block's architecture looked for failing cases before any circuit was simulated. The first, "Design review of the plan", had nine findings, and the architecture carries a fix for each. The second added four cases, which are entered here where they hold. The tables follow each finding to its fix and to the test or run that shows it. "Exists" says whether that test or run is in the project now.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-All four cases hold against the plan. None of the parts they concern is built yet, so each rule below is written into the part's description here and each case stands in signoff/pending as a ``miss:`` row until its bench exists and passes.
+All four cases hold against the architecture. Case 4 was shown by a probe simulation of the pseudo-resistor, and cases 1 to 3 by reasoning from the architecture, since none of the parts they concern is built yet. Each rule below is written into the part's description here, and each case stands in signoff/pending as a ``miss:`` row until its bench exists and passes.
 
 .. list-table::
    :header-rows: 1
