@@ -9,9 +9,9 @@ PACKAGE := $(wildcard tcl/ldosizer/*.tcl)
 
 all: netlist layout
 
-netlist: build/cells/ldo_pass.spice
+netlist: $(CELLS:%=build/cells/%.spice)
 
-build/cells/ldo_pass.spice: $(SIZES) $(PACKAGE) bin/ldo-sizer
+$(CELLS:%=build/cells/%.spice) &: $(SIZES) $(PACKAGE) bin/ldo-sizer
 	bin/ldo-sizer netlist $(SIZES) --out build/cells
 
 layout: $(CELLS:%=build/gds/%.gds)

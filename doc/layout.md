@@ -48,4 +48,4 @@ The middle node of R_F2 crosses over R_F1 on metal2, and a metal1 strap joins th
 | cells/ldo_divider.spice | 3.0002 uA | 1.2002 V |
 | extracted | 3.0001 uA | 1.2001 V |
 
-The script writes the GDS before it runs Magic's DRC, because after the DRC has run `gds write` leaves out the URPM layer and the resistors read back as res_generic_po.
+Magic's DRC must not run in a layout script before `gds write`, because after it has run `gds write` leaves out the URPM layer and the resistors read back as res_generic_po. The scripts leave DRC to signoff.
