@@ -4,10 +4,20 @@ PYTHON_EXE ?= python3
 SIZES := design/ldo.sizes.tcl
 CELLS := ldo_pass ldo_divider
 PACKAGE := $(wildcard tcl/ldosizer/*.tcl)
+GMID_LENGTHS := 0.5 0.6 0.8 1 2 4
+GMID_TABLES := $(foreach device,nfet pfet,$(GMID_LENGTHS:%=build/gmid/$(device)_%.tsv))
 
-.PHONY: all netlist layout check-guard-ring test clean
+.PHONY: all gmid netlist layout check-guard-ring test clean
 
-all: netlist layout
+all: gmid netlist layout
+
+gmid: $(GMID_TABLES)
+
+build/gmid/nfet_%.tsv: gmid/nfet.sp $(PACKAGE) bin/ldo-sizer
+	bin/ldo-sizer table nfet $* $@
+
+build/gmid/pfet_%.tsv: gmid/pfet.sp $(PACKAGE) bin/ldo-sizer
+	bin/ldo-sizer table pfet $* $@
 
 netlist: $(CELLS:%=build/cells/%.spice)
 

@@ -26,8 +26,8 @@ First review
      - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
      - high
      - The highest pass-gate voltage comes from a pass device sweep at ff and fs, 125 C. The second stage pull-up is sized to reach it, and a longer pass device is considered.
-     - The dc bench prints vin minus the pass-gate voltage at IL = 0, and a sizer test refuses a looser target.
-     - no (build:gmid_tables, build:bench_dc, build:sizer)
+     - ``bin/ldo-sizer pass`` sweeps one pass device finger at ff and fs, 125 C, VSD 0.2 and 1.2 V, and finds that the pass gate must reach VIN - 0.335 V (fs, 125 C, VSD 1.2 V), as doc/sizing.md records. Tests pass-3.3 and pass-4.2 check the corner it picks and the VSG against the 150-finger netlist. The dc bench prints vin minus the pass-gate voltage at IL = 0, and a sizer test refuses a looser target.
+     - the sweep only (build:bench_dc, build:sizer)
    * - 3
      - Fixed 0.5 V biases for the TREC devices leave MO1 leaking at sf, 125 C and MU1 dead at sf, -40 C.
      - high
@@ -37,7 +37,7 @@ First review
    * - 4
      - After a long 20 mA load is released, C_D1 holds MO1 on for the gigaohm time constant of its gate, and tens of microamps flow from vin long after the edge. The dc bench cannot see this.
      - high
-     - Every quasi-floating gate returns within 10 us, and the load_step bench measures the vin current 90 to 100 us after a release, judged by the binding row iq_after_release.
+     - Every quasi-floating gate returns within 10 us, and the load_step bench measures the vin current 30 to 40 us after a release, judged by the binding row iq_after_release.
      - The iq_after_release row at every corner.
      - no (ldo:spec:iq_after_release, build:bench_load_step)
    * - 5
@@ -62,8 +62,8 @@ First review
      - gm/ID is not single-valued, so a lookup can land on the leakage branch below the peak with a current six decades off.
      - medium
      - The table reader keeps only the branch above the peak, refuses requests above 95% of it, and sizes weak-inversion devices by ID/W.
-     - tcltest cases at 15 S/A, 18.3 S/A, on the plateau, and with a garbled table.
-     - no (build:gmid_tables)
+     - tcltest cases gmid-1.1 (15 S/A gives 0.86 V and 1.6 uA/um), gmid-2.1 (18.3 S/A refused), gmid-3.1 to gmid-3.3 (the plateau refused and served by ID/W), gmid-4.1 (just past and just inside 95%), and gmid-7.2 to gmid-7.8 (garbled, short and incomplete tables). doc/sizing.md describes the rule.
+     - yes
    * - 9
      - The load regulation limit equals 0.1 ohm, so a few squares of output metal between the divider tap and the load use it up.
      - medium
@@ -102,6 +102,6 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
      - no (miss:review2_inner_loop)
    * - 4
      - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
-     - Each R_QFG is a res_xhigh_po resistor of about 8 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
+     - Each R_QFG is a res_xhigh_po resistor of about 6 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
      - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s.
      - the probe only (miss:review2_pseudo_resistor)

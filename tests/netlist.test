@@ -4,13 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ldosizer
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests files.tcl]
 
 set two_fingers {
     pass {width 40 finger_width 20 length 0.5}

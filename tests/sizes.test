@@ -4,16 +4,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ldosizer
+source [file join $root tests files.tcl]
 
 set work [file join $root build tests sizes]
 file mkdir $work
 
 proc sizes_file {name text} {
-    set path [file join $::work $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    spill [file join $::work $name] $text
 }
 
 proc sizes_text {args} {

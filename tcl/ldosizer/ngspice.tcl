@@ -1,0 +1,245 @@
+namespace eval ldosizer::ngspice {
+    namespace export prepare run library_section
+
+    variable program ngspice
+
+    # lines of ngspice's output that mean the run or one of its measures failed,
+    # although ngspice still exits 0 in batch mode
+    variable failures {
+        {^\s*Error}
+        {\mfailed!}
+        {is not available or has zero length}
+        {no such variable}
+        {^\s*doAnalyses:}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+    }
+}
+
+proc ldosizer::ngspice::fail {deck message} {
+    return -code error -errorcode {LDOSIZER NGSPICE} "$deck: $message"
+}
+
+proc ldosizer::ngspice::expand {path} {
+    set result ""
+    while {[regexp -indices {\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?} $path match name]} {
+        append result [string range $path 0 [lindex $match 0]-1]
+        set variable [string range $path {*}$name]
+        if {![info exists ::env($variable)]} {
+            return -code error -errorcode {LDOSIZER NGSPICE} "the environment variable $variable is not set"
+        }
+        append result $::env($variable)
+        set path [string range $path [lindex $match 1]+1 end]
+    }
+    return $result$path
+}
+
+# The kit's sections hold only .param and .include lines, with includes
+# relative to the library file. They are returned with absolute paths, which
+# ngspice loads in a fraction of the time it takes to read them through .lib.
+proc ldosizer::ngspice::library_section {path section} {
+    if {![file readable $path]} {
+        return -code error -errorcode {LDOSIZER NGSPICE} "cannot read the model library $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set folder [file dirname [file normalize $path]]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        switch -- $keyword {
+            .endl {
+                return $lines
+            }
+            .include - .inc {
+                set file [string trim [lindex $words 1] {"'}]
+                lappend lines ".include [file join $folder $file]"
+            }
+            .param {
+                lappend lines [string trim $line]
+            }
+            "" {}
+            default {
+                if {![string match "\\**" $keyword]} {
+                    return -code error -errorcode {LDOSIZER NGSPICE} \
+                        "$path: section $section holds a line this reader does not follow: $line"
+                }
+            }
+        }
+    }
+    if {$found} {
+        return -code error -errorcode {LDOSIZER NGSPICE} "$path: section $section has no .endl"
+    }
+    return -code error -errorcode {LDOSIZER NGSPICE} "$path has no section $section"
+}
+
+# Returns the text of a deck ready to run in a folder of its own: .lib lines
+# become the includes of their section (of -corner where given), relative
+# includes become absolute from the current folder, .temp and the named
+# .param lines take the given values.
+proc ldosizer::ngspice::prepare {deck args} {
+    set options [dict merge {-corner "" -temp "" -params {}} $args]
+    if {[dict size $options] != 3} {
+        fail $deck "unknown option in [dict keys $args]"
+    }
+    if {![file readable $deck]} {
+        fail $deck "cannot read the deck"
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+
+    set corner [dict get $options -corner]
+    set temp [dict get $options -temp]
+    set params [dict get $options -params]
+    set replaced {}
+    set libraries 0
+    set temps 0
+    set lines [split $text \n]
+    set output [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        switch -- $keyword {
+            .lib {
+                if {[llength $words] != 3} {
+                    fail $deck "a .lib line needs a file and a section: $line"
+                }
+                set section [expr {$corner eq "" ? [lindex $words 2] : $corner}]
+                if {[catch {library_section [expand [lindex $words 1]] $section} section_lines]} {
+                    fail $deck $section_lines
+                }
+                lappend output {*}$section_lines
+                incr libraries
+                continue
+            }
+            .include - .inc {
+                set file [string trim [lindex $words 1] {"'}]
+                if {[catch {expand $file} file]} {
+                    fail $deck $file
+                }
+                lappend output ".include [file normalize $file]"
+                continue
+            }
+            .temp {
+                if {$temp ne ""} {
+                    set line ".temp $temp"
+                }
+                incr temps
+            }
+            .param {
+                if {[regexp {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+\s*$} $line -> name]
+                        && [dict exists $params $name]} {
+                    set line ".param $name=[dict get $params $name]"
+                    lappend replaced $name
+                }
+            }
+        }
+        lappend output $line
+    }
+
+    if {$corner ne "" && $libraries == 0} {
+        fail $deck "no .lib line to set the corner $corner on"
+    }
+    if {$temp ne "" && $temps == 0} {
+        fail $deck "no .temp line to set $temp C on"
+    }
+    foreach name [dict keys $params] {
+        if {$name ni $replaced} {
+            fail $deck "no line of the form .param $name=VALUE"
+        }
+    }
+    return [join $output \n]
+}
+
+# Runs the deck with one ngspice thread in folder and returns a dict of every
+# "name = number" line it printed, each name with the list of its values. Each
+# name in -figures must be there.
+proc ldosizer::ngspice::run {deck folder args} {
+    variable program
+    variable failures
+
+    set figures {}
+    if {[dict exists $args -figures]} {
+        set figures [dict get $args -figures]
+        dict unset args -figures
+    }
+    set text [prepare $deck {*}$args]
+
+    file delete -force $folder
+    file mkdir $folder
+    set name [file tail $deck]
+    set channel [open [file join $folder $name] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set status [catch {exec $program -b $name >& run.log} message]
+    cd $here
+    unset ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+
+    if {![file readable $log]} {
+        fail $deck "ngspice did not run: $message"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        set reason [lindex [split [string trim $output] \n] end]
+        foreach line [split $output \n] {
+            if {[regexp {^\s*Error} $line]} {
+                set reason [string trim $line]
+                break
+            }
+        }
+        fail $deck "ngspice failed, see $log: $reason"
+    }
+    foreach line [split $output \n] {
+        if {[string match "Circuit:*" $line]} {
+            continue
+        }
+        foreach pattern $failures {
+            if {[regexp $pattern $line]} {
+                fail $deck "ngspice reported, see $log: [string trim $line]"
+            }
+        }
+    }
+
+    set values {}
+    foreach line [split $output \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        regexp {^\S*} [string trim $value] number
+        if {![string is double -strict $number]} {
+            fail $deck "figure $key does not parse as a number: '[string trim $value]'"
+        }
+        dict lappend values $key $number
+    }
+    foreach key $figures {
+        if {![dict exists $values $key]} {
+            fail $deck "figure $key was not printed, see $log"
+        }
+    }
+    return $values
+}

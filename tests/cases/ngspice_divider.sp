@@ -1,0 +1,11 @@
+resistor divider, half of 1 V
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+
+.control
+op
+let half = v(b)
+print half
+.endc
+.end

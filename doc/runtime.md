@@ -62,3 +62,17 @@ Magic chains the well resistance through every tap contact, which joins the body
 | tap contacts along the rows every six fingers (4.74 um) | 2121 | 12.2 s |
 
 A single row of 150 fingers and holes in the nwell to split the well did not help. Tap contacts every twelve fingers gave 10.3 s. The committed layout keeps the spacing of six.
+
+## Sizing runs
+
+These figures were measured on commit 7ccd498 under `taskset -c 0,1`, from a fresh clone.
+
+| Command | Runs | Wall time |
+|---|---|---|
+| `make -B -j2 gmid` | 12 DC sweeps of 301 points | 0.95 s |
+| `bin/ldo-sizer pass design/ldo.sizes.tcl` | 6 | 1.0 s |
+| `tclsh tests/all.tcl` | 96 tests with 28 ngspice runs | 4.9 s |
+
+Each of these runs reads the kit's corner section as `.include` lines through ldosizer::ngspice, and ngspice then loads and runs one gm/ID sweep in about 0.1 s. A hand run of benches/divider_op.sp, which reads the same models through `.lib`, took 2.4 s on the same machine while it was otherwise idle.
+
+.ci/run on that commit, from a fresh clone with an empty HOME under `taskset -c 0,1`, took 39 s in all and ended SIGNOFF OPEN.
