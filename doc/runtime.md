@@ -65,14 +65,14 @@ A single row of 150 fingers and holes in the nwell to split the well did not hel
 
 ## Sizing runs
 
-These figures were measured on commit 7ccd498 under `taskset -c 0,1`, from a fresh clone.
+These figures were measured on commit b5189a4 under `taskset -c 0,1`, from a fresh clone.
 
 | Command | Runs | Wall time |
 |---|---|---|
-| `make -B -j2 gmid` | 12 DC sweeps of 301 points | 0.95 s |
-| `bin/ldo-sizer pass design/ldo.sizes.tcl` | 6 | 1.0 s |
-| `tclsh tests/all.tcl` | 96 tests with 28 ngspice runs | 4.9 s |
+| `make -B -j2 gmid` | 12 DC sweeps of 301 points | 1.8 s |
+| `bin/ldo-sizer pass design/ldo.sizes.tcl` | 6 | 1.3 s |
+| `tclsh tests/all.tcl` | 97 tests with 22 ngspice runs | 7.2 s |
 
-Each of these runs reads the kit's corner section as `.include` lines through ldosizer::ngspice, and ngspice then loads and runs one gm/ID sweep in about 0.1 s. A hand run of benches/divider_op.sp, which reads the same models through `.lib`, took 2.4 s on the same machine while it was otherwise idle.
+Each of these runs reads the kit's corner section as `.include` lines through ldosizer::ngspice, and ngspice then loads and runs one gm/ID sweep in about 0.1 s. A hand run of benches/divider_op.sp, which reads the same models through `.lib`, took 4.5 s on the same machine while it was otherwise idle.
 
-.ci/run on that commit, from a fresh clone with an empty HOME under `taskset -c 0,1`, took 39 s in all and ended SIGNOFF OPEN.
+.ci/run on that commit, from a fresh clone with an empty HOME under `taskset -c 0,1`, took 59 s in all and ended SIGNOFF OPEN.
