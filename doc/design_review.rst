@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the block's architecture looked for failing cases before any circuit was simulated. The first, "Design review of the plan", had nine findings, and the architecture carries a fix for each. The second added four cases, which are entered here where they hold. The tables follow each finding to its fix and to the test or run that shows it. "Exists" says whether that test or run is in the project now.
+Three reviews of the block's architecture looked for failing cases before any circuit was simulated. The first, "Design review of the plan", had nine findings, and the architecture carries a fix for each. The second added four cases, which are entered here where they hold. The third, "Review of the changes", had five findings on the changed architecture. The tables follow each finding to its fix and to the test or run that shows it. "Exists" says whether that test or run is in the project now.
 
 First review
 ------------
@@ -44,8 +44,8 @@ First review
      - A separate output pole 1/(R3 C3) in the equation model counts the output node twice, since C_CB already splits it, and shows a margin near zero where the paper reports at least 53 degrees.
      - high
      - GBW and phase margin come from a nodal solution of the small-signal network, cut at sense. Equations 3 to 7 stay as printed terms.
-     - A two-node Miller circuit against a hand calculation, and the model against probe table at tt, 27 C.
-     - no (build:equation_model, build:model_vs_probe)
+     - Tests model-1.1 to model-1.3 hold a two-stage Miller amplifier to a hand calculation of GBW, gm2/C2 and the margin, and model-7.1 holds the first-cut network to a Tian probe in ngspice on the same netlist. doc/model.md describes the network. The model against probe table at tt, 27 C needs the block's netlist.
+     - the model only (build:model_vs_probe)
    * - 6
      - With 0.35 um divider units and a small input pair, mismatch alone gives a sigma of vout near 20 mV, so 30 samples all pass the 36 mV window only rarely.
      - high
@@ -97,11 +97,51 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
      - no (miss:review2_short_pulse)
    * - 3
      - The probe at sense breaks only the divider path. An unstable inner loop through C_CB or C_D2 puts right-half-plane poles in the return ratio, and a margin above 45 degrees then proves nothing. The only binding transient runs at C_L = 100 pF.
-     - The loop bench also applies a small load-current pulse in a transient at each of its six conditions and prints pm_deg as 0 where the ringing does not decay.
-     - The loop bench at every corner.
-     - no (miss:review2_inner_loop)
+     - The model counts the right-half-plane zeros of det Y(s) with the cut open and closed and marks a condition with any as unstable, whatever its margin. The loop bench also applies a small load-current pulse in a transient at each of its six conditions and prints pm_deg as 0 where the ringing does not decay.
+     - Tests model-3.1 to model-3.5 count known unstable and stable networks, and model-7.2 compares the count with ngspice's poles. The loop bench at every corner.
+     - the model's half only (miss:review2_inner_loop)
    * - 4
      - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
      - Each R_QFG is a res_xhigh_po resistor of about 6 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
      - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s.
      - the probe only (miss:review2_pseudo_resistor)
+
+Review of the changes
+---------------------
+
+Each finding was checked against the kit before the architecture changed. None of the parts they concern is built yet except the tool's own ngspice runner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 23 10
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - A pulse of 1% of the load is nothing at IL = 0, and an unstable equilibrium started at the operating point takes longer than the transient to show. A measure that finds no crossing voids every figure of the deck at that corner.
+     - The loop bench pulses the load by a fixed 10 uA at IL = 0, and a measure that finds no crossing prints pm_deg = 0 with the reason.
+     - A test deck with an unstable inner loop at IL = 0 that must print 0.
+     - no (build:bench_loop, miss:review2_inner_loop)
+   * - 2
+     - The 0.35 um resistor body is 0.271 um wide in the kit model, so the planned R_QFG gives 12.6 us at the high res and cap corner, and ngspice drops the resistor's temperature coefficients at every corner.
+     - The QFG time constant at tt, 27 C is held to 5.0 to 6.5 us, about 6 MOhm. The sizer applies the model card's coefficients by hand, and a characterisation run scales the resistors at -40 and 125 C.
+     - Sizer tests of the window at both res corners and both temperature ends.
+     - no (build:sizer, build:resistor_temperature)
+   * - 3
+     - Under a layout fault signoff probes only nets labelled in the top cell, so a bench that reads the pass gate or MO1's gate loses its run and the fault is never caught.
+     - Every inner net that a bench reads is labelled on metal in the top cell.
+     - The pass device W halved and C_D2 removed faults, which must fail their rows and not crash.
+     - no (build:layout_top, build:fault_pass_w_halved, build:fault_cd2_removed)
+   * - 4
+     - The CI estimate came to about 65 minutes, with 7.7 s of model loading in each of 310 runs.
+     - Decks read the corner's model files as ``.include`` lines, each bench holds its analysis to a share, and doc/runtime.md records the seconds after each bench.
+     - The tool's own runs go through ldosizer::ngspice, whose times are in doc/runtime.md. The benches and the CI time under ``taskset -c 0,1`` follow with them.
+     - the tool's runs only (build:bench_dc, build:bench_load_step)
+   * - 5
+     - A 1 V vin step gives MU1 and MU1R about 50 uA each, and the mismatch of a 3/0.5 um pair leaves a residual that MU3 doubles against the pass gate.
+     - MU1 and MU1R are 12/2 um in common centroid, and the binding row line_step_overshoot_mc takes 10 samples in CI.
+     - The line_step_overshoot_mc row.
+     - no (ldo:spec:line_step_overshoot_mc, build:layout_trec)

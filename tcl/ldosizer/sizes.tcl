@@ -1,5 +1,5 @@
 namespace eval ldosizer::sizes {
-    namespace export read fingers
+    namespace export read data fingers
 
     # kit minimums of the 5 V devices
     variable mos_min_width 0.42
@@ -21,11 +21,12 @@ proc ldosizer::sizes::fail {path message} {
     return -code error -errorcode {LDOSIZER SIZES} "$path: $message"
 }
 
-# Comment lines are dropped and the rest is read as a nested dict, so the
-# file is data only and is never evaluated.
-proc ldosizer::sizes::read {path} {
+# Comment lines and comments after a value are dropped and the rest is read
+# as a nested dict, so the file is data only and is never evaluated. A # that
+# follows white space starts a comment.
+proc ldosizer::sizes::data {path what} {
     if {![file readable $path]} {
-        fail $path "cannot read the sizes file"
+        fail $path "cannot read the $what"
     }
     set channel [open $path r]
     set text [::read $channel]
@@ -33,13 +34,17 @@ proc ldosizer::sizes::read {path} {
 
     set body {}
     foreach line [split $text \n] {
-        if {![string match #* [string trimleft $line]]} {
-            append body $line \n
-        }
+        regsub {(^|\s)#.*$} $line {} line
+        append body $line \n
     }
     if {[catch {dict size $body}] || [llength $body] == 0} {
         fail $path "not a Tcl dict"
     }
+    return $body
+}
+
+proc ldosizer::sizes::read {path} {
+    set body [data $path "sizes file"]
     check $path $body
     return $body
 }

@@ -2,7 +2,7 @@
 
 lic-ldo-sizer sizes output-capacitorless LDO regulators on SKY130 and carries one of them, a three-stage class AB LDO after "Three-Stage CMOS LDO with Optimized Power and Dynamic Performance for Portable Devices" (section 2), through layout and sign-off. The regulator takes 2.0 to 3.0 V on vin, gives 1.8 V on vout from a 1.2 V reference, and serves 0 to 20 mA into 0 to 100 pF with no external capacitor.
 
-The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. This release has two cells of the block, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. The rest of the block is listed in signoff/pending.
+The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, evaluates the design equations and the small-signal network of the reference paper, reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. This release has two cells of the block, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -37,6 +37,8 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer gmid DEVICE L GM_ID` | build/gmid/ | the table's row at that gm/ID and length, on standard output |
 | `bin/ldo-sizer gmid DEVICE L --id-w ID_W` | build/gmid/ | the row at that current density, for weak-inversion devices |
 | `bin/ldo-sizer pass design/ldo.sizes.tcl` | gmid/pass_finger.sp, the sizes | the pass device finger count and the top of the pass-gate range, on standard output |
+| `bin/ldo-sizer model FILE` | a parameter file such as tests/cases/model_first_cut.tcl | the closed-form terms, GBW, phase margin and right-half-plane counts at each load condition, on standard output |
+| `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | ldo_pass.spice and ldo_divider.spice in cells/ or FOLDER |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
 | `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
@@ -51,5 +53,6 @@ The committed netlists in cells/ are generated and say so in their first line. s
 |---|---|
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
 | doc/sizing.md | the gm/ID tables, their lookups and the pass device sweep |
+| doc/model.md | the equation model, its small-signal network, the right-half-plane count and the figures of merit |
 | doc/layout.md | the cells, their ports, arrangement and straps |
 | doc/runtime.md | measured run times of the checks and of one transient |
