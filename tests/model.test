@@ -143,12 +143,15 @@ test model-3.3 {the count and the degree of det Y for a known pair of right-half
 } -result {count 2 degree 4}
 
 test model-3.4 {a loop that is positive at DC is counted with the cut closed only} -body {
-    # the non-inverting stage feeds its own input, a pole at (gm R - 1)/(R C)
+    # The non-inverting stage feeds its own input, a pole at (gm R - 1)/(R C).
+    # T = -1000/(1 + jx) meets unity at 180 - atan(x) degrees, atan(x) from -180.
     set network {forward in return out elements {
         {gm out 0 in 0 1e-3} {r out 0 1e6} {c out 0 1e-12}}}
     set result [ldosizer::model::loop $network]
-    list [dict get $result rhp_open] [dict get $result rhp_closed] [dict get $result stable]
-} -result {0 1 0}
+    set hand_pm [expr {atan(sqrt(1000.0 * 1000 - 1)) * 180 / $pi}]
+    list [dict get $result rhp_open] [dict get $result rhp_closed] [dict get $result stable] \
+        [close_to [dict get $result pm] $hand_pm 0.01]
+} -result {0 1 0 1}
 
 test model-3.5 {a node with no path to ground is refused} -body {
     ldosizer::model::rhp_count {{c a 0 1e-12} {r a b 1e3}}

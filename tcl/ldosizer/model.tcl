@@ -14,31 +14,31 @@ namespace eval ldosizer::model {
     # the sizer's window for p2/z2
     variable window {0.8 1.0}
 
-    # key, bound and unit of every parameter
+    # key and bound of every parameter
     variable keys {
-        vref                   positive     V
-        divider.r_f1           positive     ohm
-        divider.r_f2           positive     ohm
-        first.gm               positive     S
-        first.r                positive     ohm
-        first.c                non_negative F
-        buffers.gm_icb         positive     S
-        buffers.gm_6           positive     S
-        second.gm              positive     S
-        second.r               positive     ohm
-        second.c               non_negative F
-        compensation.c_cb      positive     F
-        compensation.r_cc      positive     ohm
-        compensation.c_cc      positive     F
-        compensation.r_m       positive     ohm
-        compensation.c_m       non_negative F
-        ea_load                positive     F
+        vref                   positive
+        divider.r_f1           positive
+        divider.r_f2           positive
+        first.gm               positive
+        first.r                positive
+        first.c                non_negative
+        buffers.gm_icb         positive
+        buffers.gm_6           positive
+        second.gm              positive
+        second.r               positive
+        second.c               non_negative
+        compensation.c_cb      positive
+        compensation.r_cc      positive
+        compensation.c_cc      positive
+        compensation.r_m       positive
+        compensation.c_m       non_negative
+        ea_load                positive
     }
     variable pass_keys {
-        gm      positive     S
-        r       positive     ohm
-        c_gate  non_negative F
-        c_drain non_negative F
+        gm      positive
+        r       positive
+        c_gate  non_negative
+        c_drain non_negative
     }
 
     variable pi [expr {acos(-1)}]
@@ -78,7 +78,7 @@ proc ldosizer::model::check {parameters} {
         fail "the parameters are not a Tcl dict"
     }
     set known {}
-    foreach {key bound unit} $keys {
+    foreach {key bound} $keys {
         lappend known $key
         if {[catch {dict get $parameters {*}[split $key .]} value]} {
             fail "missing key $key"
@@ -105,18 +105,14 @@ proc ldosizer::model::check {parameters} {
         if {[catch {dict size $device}]} {
             fail "key pass.$current is not a dict"
         }
-        foreach {key bound unit} $pass_keys {
+        foreach {key bound} $pass_keys {
             if {![dict exists $device $key]} {
                 fail "missing key pass.$current.$key"
             }
             bounded pass.$current.$key [dict get $device $key] $bound
         }
-        set names {}
-        foreach {key bound unit} $pass_keys {
-            lappend names $key
-        }
         foreach key [dict keys $device] {
-            if {$key ni $names} {
+            if {![dict exists $pass_keys $key]} {
                 fail "unknown key pass.$current.$key"
             }
         }
@@ -132,7 +128,7 @@ proc ldosizer::model::check {parameters} {
                 fail "unknown key grid.$key"
             }
         }
-        frequencies $grid
+        frequencies [dict merge $ldosizer::model::grid $grid]
     }
 
     # A misspelt key must not leave its parameter at nothing.
@@ -554,8 +550,11 @@ proc ldosizer::model::crossing {swept} {
         }
         set ratio [return_ratio $assembled $ports [expr {2 * $pi * $low}]]
         set phase [expr {$low_phase + [phase_step $low_phase [angle $ratio]]}]
+        # a phase that leads at the crossing is that far from -180 the other way
         set margin [expr {180 + $phase * 180 / $pi}]
-        set margin [expr {$margin - 360 * round(($margin - 1e-9) / 360.0)}]
+        if {$margin > 180} {
+            set margin [expr {360 - $margin}]
+        }
         lappend crossings [list $low $margin]
     }
     if {[llength $crossings] == 0} {
