@@ -13,6 +13,20 @@ cd $root
 set pi [expr {acos(-1)}]
 set first_cut [file join $root tests cases model_first_cut.tcl]
 
+proc model_command {path} {
+    set status [catch {exec tclsh [file join $::root bin ldo-sizer] model $path 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# the first cut takes several seconds, so its printout is made once
+proc first_cut_printout {} {
+    if {![info exists ::first_cut_printout]} {
+        set ::first_cut_printout [model_command $::first_cut]
+    }
+    return $::first_cut_printout
+}
+
 proc within {value expected share} {
     expr {abs($value - $expected) <= $share * abs($expected)}
 }
@@ -169,15 +183,13 @@ test model-4.3 {no crossing or condition is an error} -body {
     ldosizer::model::least {} 2
 } -returnCodes error -result {no crossing or load condition to take the least margin over}
 
-test model-4.4 {the report names the condition with the least margin} -body {
-    set evaluated [ldosizer::model::evaluate [ldosizer::model::read $first_cut]]
-    set margins {}
-    foreach row [dict get $evaluated rows] {
-        lappend margins [dict get $row pm]
-    }
-    set least [lindex [dict get $evaluated least] 2]
-    list [expr {$least == [tcl::mathfunc::min {*}$margins]}] [llength $margins]
-} -result {1 6}
+test model-4.4 {the printout names the least of its six margins} -body {
+    lassign [first_cut_printout] status output
+    set margins [regexp -all -inline -line {^  (?:0|1|20)\s+(?:0|100)\s+[0-9.]+\s+(-?[0-9.]+)\s+[0-9]+\s+[0-9]+} $output]
+    set margins [lmap {line margin} $margins {set margin}]
+    regexp {least phase margin (-?[0-9.]+) deg} $output - least
+    list $status [llength $margins] [expr {$least == [tcl::mathfunc::min {*}$margins]}]
+} -result {0 6 1}
 
 # p2/z2 = R_CC / (R_CC + 1/gm6 + C3/(C_CB Gm3)), so R_CC = 4 (1/gm6 + ...) gives 0.8
 proc ratio_for {share} {
@@ -247,14 +259,9 @@ test model-7.2 {right-half-plane counts of the first cut agree with ngspice's po
 } -result {0 0 6 0 0 6}
 
 # command line
-proc model_command {path} {
-    set status [catch {exec tclsh [file join $::root bin ldo-sizer] model $path 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
-}
 
 test model-8.1 {the first cut prints every term, six margins and two counts} -body {
-    lassign [model_command $first_cut] status output
+    lassign [first_cut_printout] status output
     set rows [regexp -all -line {^  (0|1|20)\s+(0|100)\s+[0-9.]+\s+-?[0-9.]+\s+[0-9]+\s+[0-9]+} $output]
     list $status $rows [regexp {least phase margin} $output] [regexp {V_OUT +1.8 V} $output] \
         [regexp {error amplifier PM with 20 pF} $output] [regexp -all {PM without C_CB} $output]
