@@ -84,7 +84,7 @@ These figures were measured on commit 58ca3be under `taskset -c 0,1`.
 | Command | Work | Wall time |
 |---|---|---|
 | `bin/ldo-sizer model tests/cases/model_first_cut.tcl` | 9 loop sweeps of 121 points, 18 right-half-plane counts | 6.9 s |
-| `tclsh tests/all.tcl -file model.test` | 32 tests, one run of the command above, 2 ngspice runs | 7.7 s |
+| `tclsh tests/all.tcl -file model.test` | 32 tests, one run of the command above, 3 ngspice runs | 7.7 s |
 | `tclsh tests/all.tcl` | 141 tests | 17.5 s |
 
 Most of the model's time goes into math::linearalgebra::solvePGauss, about 3.3 ms for the 14 by 14 real system of one frequency of the block's network.
