@@ -709,13 +709,7 @@ proc ldosizer::model::least {records field} {
     if {[llength $records] == 0} {
         fail "no crossing or load condition to take the least margin over"
     }
-    set result [lindex $records 0]
-    foreach record [lrange $records 1 end] {
-        if {[lindex $record $field] < [lindex $result $field]} {
-            set result $record
-        }
-    }
-    return $result
+    return [lindex [lsort -real -index $field $records] 0]
 }
 
 proc ldosizer::model::loop {network {grid {}}} {

@@ -25,13 +25,7 @@ proc ldosizer::pass::least {records field what} {
     if {[llength $records] == 0} {
         fail "no corner was swept for the pass device $what"
     }
-    set result [lindex $records 0]
-    foreach record [lrange $records 1 end] {
-        if {[lindex $record $field] < [lindex $result $field]} {
-            set result $record
-        }
-    }
-    return $result
+    return [lindex [lsort -real -index $field $records] 0]
 }
 
 # Each drive is {corner temp current}; the weakest carries the least current.
