@@ -244,11 +244,13 @@ test model-7.1 {GBW and margin of the first cut at IL 20 mA, C_L 100 pF agree wi
         [close_to [dict get $result pm] [dict get $probe pm_deg] 0.5]
 } -result {1 1}
 
-test model-7.2 {right-half-plane counts of the first cut agree with ngspice's poles} -body {
+test model-7.2 {right-half-plane counts agree with ngspice's poles, for the first cut and for a compensation that fails} -body {
     set parameters [ldosizer::model::read $first_cut]
+    set failing $parameters
+    dict set failing compensation {c_cb 2e-12 r_cc 4e6 c_cc 0.5e-12 r_m 10e3 c_m 0.2e-12}
     set counts {}
-    foreach condition {{0 0} {0.02 0}} {
-        set network [ldosizer::model::network $parameters {*}$condition]
+    foreach design [list $parameters $failing] {
+        set network [ldosizer::model::network $design 0 0]
         file mkdir [file join $work poles]
         spill [file join $work poles network.cir] "[ldosizer::model::spice $network]\n"
         set poles [ldosizer::ngspice::run tests/cases/model_poles.sp [file join $work poles run] -figures rhp_poles]
@@ -256,7 +258,7 @@ test model-7.2 {right-half-plane counts of the first cut agree with ngspice's po
         lappend counts [expr {int([dict get $poles rhp_poles])}] [dict get $count count] [dict get $count degree]
     }
     set counts
-} -result {0 0 6 0 0 6}
+} -result {0 0 6 2 2 6}
 
 # command line
 

@@ -83,7 +83,7 @@ The walk starts at DC and runs from 1 nHz to 10 PHz at 8 points per decade. A ph
 
 The cut is open when sense is held at ground and closed when sense is joined to out. Since sense carries only the divider, holding it at ground leaves the natural frequencies of the rest of the network as they are with sense open. A zero with the cut closed is an unstable closed loop. A zero with the cut open makes the margin meaningless. Either marks the condition unstable in the printout, whatever its margin.
 
-Test model-7.2 compares the closed-cut count of the first cut at IL = 0 and 20 mA, C_L = 0, with the poles that ngspice's pole-zero analysis finds in the same netlist (tests/cases/model_poles.sp).
+Test model-7.2 compares the closed-cut count at IL = 0, C_L = 0 with the poles that ngspice's pole-zero analysis finds in the same netlist (tests/cases/model_poles.sp), once for the first cut, which has none, and once for a compensation that leaves two.
 
 ## Terms printed and not judged
 
