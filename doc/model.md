@@ -6,7 +6,7 @@ The equation model in tcl/ldosizer/model.tcl describes the block at one corner a
 
 ## Parameter file
 
-The file is a Tcl dict of data in the form of the sizes file. A `#` after white space starts a comment, so each value can carry its source on its own line. All values are in SI units.
+The file is a Tcl dict of data in the form of the sizes file. A `#` after white space starts a comment, so each value can carry its source beside it on the same line. All values are in SI units.
 
 | Key | Meaning | Unit |
 |---|---|---|
