@@ -2,7 +2,8 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 SIZES := design/ldo.sizes.tcl
-CELLS := ldo_pass ldo_divider
+CELLS := ldo ldo_pass ldo_divider ldo_bias ldo_first ldo_second ldo_trec ldo_compensation
+DRAWN := ldo_pass ldo_divider
 PACKAGE := $(wildcard tcl/ldosizer/*.tcl)
 GMID_LENGTHS := 0.5 0.6 0.8 1 2 4
 GMID_TABLES := $(foreach device,nfet pfet,$(GMID_LENGTHS:%=build/gmid/$(device)_%.tsv))
@@ -24,7 +25,7 @@ netlist: $(CELLS:%=build/cells/%.spice)
 $(CELLS:%=build/cells/%.spice) &: $(SIZES) $(PACKAGE) bin/ldo-sizer
 	bin/ldo-sizer netlist $(SIZES) --out build/cells
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds)
 
 # Magic exits 0 when a script fails, so the old GDS is removed first and a
 # missing one afterwards is the failure.

@@ -128,10 +128,51 @@ test ngspice-3.7 {a deck that does not exist is refused} -body {
     ldosizer::ngspice::run [file join $cases ngspice_absent.sp] [file join $work absent]
 } -returnCodes error -result "[file join $cases ngspice_absent.sp]: cannot read the deck"
 
-test ngspice-3.8 {the run folder holds the log and a one-thread .spiceinit} -body {
+test ngspice-3.8 {the run folder holds the log and a one-thread .spiceinit in signoff's mode} -body {
     set folder [file join $work divider_files]
     ldosizer::ngspice::run [file join $cases ngspice_divider.sp] $folder
-    list [file exists [file join $folder run.log]] [string trim [slurp [file join $folder .spiceinit]]]
-} -result {1 {set num_threads=1}}
+    list [file exists [file join $folder run.log]] [split [string trim [slurp [file join $folder .spiceinit]]] \n]
+} -result {1 {{set num_threads=1} {set ngbehavior=hsa} {set ng_nomodcheck}}}
+
+test ngspice-4.1 {a deck with a syntax error fails the run} -body {
+    ldosizer::ngspice::run [file join $cases ngspice_syntax.sp] [file join $work syntax]
+} -returnCodes error -match glob -result "[file join $cases ngspice_syntax.sp]: ngspice*"
+
+test ngspice-4.2 {a deck that names the kit section nokit fails and names the section} -body {
+    ldosizer::ngspice::run [file join $cases ngspice_nokit.sp] [file join $work nokit]
+} -returnCodes error -match glob -result "[file join $cases ngspice_nokit.sp]: *has no section nokit"
+
+test ngspice-4.3 {a corner of nokit is refused the same way} -body {
+    ldosizer::ngspice::run [file join $cases ngspice_operating_point.sp] [file join $work nokit_corner] -corner nokit
+} -returnCodes error -match glob -result "*has no section nokit"
+
+# The deck's own .lib is what plain ngspice reads, so one run through the
+# library and one through the runner's includes must give one operating point.
+test ngspice-4.4 {one device has the same operating point through .lib and through the includes} -body {
+    set deck [file join $cases ngspice_operating_point.sp]
+    set folder [file join $work through_lib]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force $deck [file join $folder deck.sp]
+    spill [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b deck.sp >& lib.log}
+    cd $here
+    set through_lib {}
+    foreach line [split [slurp [file join $folder lib.log]] \n] {
+        if {[regexp {^(id_ua|gm_us|vth_v)\s*=\s*(\S+)} $line -> name value]} {
+            dict set through_lib $name $value
+        }
+    }
+    set through_includes [ldosizer::ngspice::run $deck [file join $work through_includes] -figures {id_ua gm_us vth_v}]
+    set differences {}
+    foreach name {id_ua gm_us vth_v} {
+        set a [dict get $through_lib $name]
+        set b [lindex [dict get $through_includes $name] 0]
+        lappend differences [expr {abs($a - $b) <= 1e-6 * abs($a)}]
+    }
+    set differences
+} -result {1 1 1}
 
 cleanupTests

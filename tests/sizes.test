@@ -14,10 +14,7 @@ proc sizes_file {name text} {
 }
 
 proc sizes_text {args} {
-    set sizes {
-        pass {width 3000 finger_width 20 length 0.5}
-        divider {unit_width 1.41 unit_length 135.4 units 3 dummies 2}
-    }
+    set sizes [ldosizer::sizes::data [file join $::root design ldo.sizes.tcl] "sizes file"]
     foreach {key value} $args {
         if {$value eq "-"} {
             dict unset sizes {*}[split $key .]
@@ -87,6 +84,39 @@ test sizes-2.4 {finger width at the minimum is accepted} -body {
 test sizes-2.5 {a total width below the minimum is refused} -body {
     read_error total.tcl pass.width 0.41 pass.finger_width 0.42
 } -match glob -result "*total.tcl: key pass.width = 0.41 um is below*"
+
+test sizes-2.6 {a file missing each group of the block names that group's first key} -body {
+    set refused {}
+    foreach group {reference startup bias first second trec compensation mim} {
+        set message [read_error no_$group.tcl $group -]
+        if {[string match "*no_$group.tcl: missing key $group.*" $message]} {
+            lappend refused $group
+        } else {
+            lappend refused "$group: $message"
+        }
+    }
+    set refused
+} -result {reference startup bias first second trec compensation mim}
+
+test sizes-2.7 {a transistor of the block just below the minimum length is refused} -body {
+    read_error short_mirror.tcl trec.mirror.l 0.499
+} -match glob -result "*short_mirror.tcl: key trec.mirror.l = 0.499 um is below the kit's minimum length of 0.5 um"
+
+test sizes-2.8 {a transistor of the block just below the minimum width is refused} -body {
+    read_error narrow_pullup.tcl startup.pullup.w 0.419
+} -match glob -result "*narrow_pullup.tcl: key startup.pullup.w = 0.419 um is below the kit's minimum width of 0.42 um"
+
+test sizes-2.9 {a fractional count of capacitor units is refused} -body {
+    read_error half_unit.tcl compensation.c_cb_units 4.5
+} -match glob -result "*half_unit.tcl: key compensation.c_cb_units is not a whole number*"
+
+test sizes-2.10 {a resistor of no length is refused} -body {
+    read_error no_length.tcl second.qfg_length 0
+} -match glob -result "*no_length.tcl: key second.qfg_length = 0 must be positive"
+
+test sizes-2.11 {a garbled device size is refused} -body {
+    read_error garbled_device.tcl first.input.w 8um
+} -match glob -result "*garbled_device.tcl: key first.input.w is not a number: '8um'"
 
 test sizes-3.1 {an exact multiple gives that many fingers} -body {
     ldosizer::sizes::fingers {pass {width 3000 finger_width 20}}

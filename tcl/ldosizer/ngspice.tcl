@@ -184,8 +184,11 @@ proc ldosizer::ngspice::run {deck folder args} {
     set channel [open [file join $folder $name] w]
     puts $channel $text
     close $channel
+    # the same compatibility mode as signoff's runs, so both read the kit alike
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
     close $channel
 
     set log [file join $folder run.log]

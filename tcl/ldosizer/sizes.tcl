@@ -14,6 +14,36 @@ namespace eval ldosizer::sizes {
         divider.unit_length  number  positive
         divider.units        integer units
         divider.dummies      integer count
+        reference.resistor_length     number  positive
+        startup.pullups               integer positive
+        bias.n_shift_length           number  positive
+        bias.clamp_shift_length       number  positive
+        bias.bp_shift_length          number  positive
+        bias.p_shift_length           number  positive
+        first.bn_shift_length         number  positive
+        second.qfg_length             number  positive
+        second.coupling_units         integer positive
+        trec.qfg_length               number  positive
+        trec.coupling_units           integer positive
+        compensation.c_cb_units       integer positive
+        compensation.c_cc_units       integer positive
+        compensation.c_m_units        integer positive
+        compensation.r_cc_length      number  positive
+        compensation.r_m_length       number  positive
+        mim.side                      number  positive
+    }
+
+    # every transistor of the block other than the pass device, each a {w l}
+    # pair with an optional count m of identical units
+    variable devices {
+        reference.diode reference.degenerated reference.mirror
+        startup.pullup startup.sense startup.inject
+        bias.tail_source bias.bn_source bias.cn_source bias.cn_diode
+        bias.n_source bias.n_replica bias.clamp_source bias.clamp_replica
+        bias.bp_diode bias.bp_sink bias.p_replica bias.p_sink
+        first.input first.follower first.sink first.ncascode first.pcascode first.load first.bn_diode
+        second.driver second.pcascode second.ncascode second.sink
+        trec.overshoot trec.clamp trec.undershoot trec.mirror
     }
 }
 
@@ -51,10 +81,18 @@ proc ldosizer::sizes::read {path} {
 
 proc ldosizer::sizes::check {path sizes} {
     variable keys
+    variable devices
     variable mos_min_width
     variable mos_min_length
 
-    foreach {key kind bound} $keys {
+    set all $keys
+    foreach device $devices {
+        lappend all $device.w number mos_width $device.l number mos_length
+        if {![catch {dict get $sizes {*}[split $device .] m}]} {
+            lappend all $device.m integer positive
+        }
+    }
+    foreach {key kind bound} $all {
         set path_in_dict [split $key .]
         if {[catch {dict get $sizes {*}$path_in_dict} value]} {
             fail $path "missing key $key"
