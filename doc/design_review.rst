@@ -26,14 +26,14 @@ First review
      - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
      - high
      - The highest pass-gate voltage comes from a pass device sweep at ff and fs, 125 C. The second stage pull-up is sized to reach it, and a longer pass device is considered.
-     - ``bin/ldo-sizer pass`` sweeps one pass device finger at ff and fs, 125 C, VSD 0.2 and 1.2 V, and finds that the pass gate must reach VIN - 0.335 V (fs, 125 C, VSD 1.2 V), as doc/sizing.md records. Tests pass-3.3 and pass-4.2 check the corner it picks and the VSG against the 150-finger netlist. The dc bench prints vin minus the pass-gate voltage at IL = 0, and a sizer test refuses a looser target.
-     - the sweep only (build:bench_dc, build:sizer)
+     - ``bin/ldo-sizer pass`` sweeps one pass device finger at ff and fs, 125 C, VSD 0.2 and 1.2 V, and finds that the pass gate must reach VIN - 0.335 V (fs, 125 C, VSD 1.2 V), as doc/sizing.md records. Tests pass-3.3 and pass-4.2 check the corner it picks and the VSG against the 150-finger netlist. The dc bench prints vin minus the pass-gate voltage at IL = 0 at every corner. In the signoff run of doc/block.md it is 0.317 V at fs, 125 C and 0.359 V at ff, 125 C, VIN 3.0 V, where vout stays at 1.7994 and 1.7993 V and iq at 21.6 and 21.2 uA. A sizer test refuses a looser target.
+     - the sweep and the dc bench on the schematic (build:sizer)
    * - 3
      - Fixed 0.5 V biases for the TREC devices leave MO1 leaking at sf, 125 C and MU1 dead at sf, -40 C.
      - high
      - V_P and V_N come from diode-connected replicas of MU1 and MO1 shifted 100 to 150 mV toward cut-off, so each rests near 50 nA at every corner.
      - load_step with and without C_D2 at tt, 27 C and sf, -40 C, and the MO1 and MU3 currents printed by the dc bench at 125 C.
-     - no (build:layout_trec, build:bench_load_step)
+     - the resting currents only (build:bench_load_step, build:layout_trec). The dc bench prints MO1, MU1 and MU1R at every corner. In the signoff run of doc/block.md MO1 rests at 0.068 to 0.111 uA (0.105 uA at sf, 125 C) and MU1 at 0.048 to 0.073 uA, so the replica biases hold each near the planned 50 nA. MU3 carries MU1's excess over MU1R, which the bench does not print.
    * - 4
      - After a long 20 mA load is released, C_D1 holds MO1 on for the gigaohm time constant of its gate, and tens of microamps flow from vin long after the edge. The dc bench cannot see this.
      - high
@@ -51,7 +51,7 @@ First review
      - high
      - The divider uses res_xhigh_po units with the 1.41 um body, 135.4 um long, as drawn in ``ldo_divider``. The input pair is sized for area as well as gm/ID, and the sizer refuses an estimate above 9 mV.
      - The vout_low_mc and vout_high_mc rows, and a sizer test of the divider estimate against a 100-seed ngspice run.
-     - no (ldo:spec:vout_low_mc, ldo:spec:vout_high_mc, build:sizer)
+     - the rows on the schematic (build:sizer, and ldo:spec:vout_low_mc and vout_high_mc until the block is extracted). The 60 samples of doc/block.md span 1.7878 to 1.8106 V.
    * - 7
      - The first CI plan ran over the 60 minute limit on two cores.
      - high
@@ -69,7 +69,7 @@ First review
      - medium
      - The divider sees vout through its own sense port, the vout pin sits at the middle of its strap, and the cells are extracted with R and C.
      - The dc bench on the R and C extracted view, with sense joined at the load and with 0.5 ohm added between the vout pin and the load.
-     - no (build:bench_dc); both cells are extracted with R and C
+     - on the schematic only (build:layout_top). The dc bench joins sense to vout at the load, and the load_regulation row holds at most 0.0005 mV/mA over the corners on the schematic. The run with 0.5 ohm added needs the extracted block.
 
 Second review
 -------------
@@ -134,7 +134,7 @@ Each finding was checked against the kit before the architecture changed. None o
      - Under a layout fault signoff probes only nets labelled in the top cell, so a bench that reads the pass gate or MO1's gate loses its run and the fault is never caught.
      - Every inner net that a bench reads is labelled on metal in the top cell.
      - The pass device W halved and C_D2 removed faults, which must fail their rows and not crash.
-     - no (build:layout_top, build:fault_pass_w_halved, build:fault_cd2_removed)
+     - the W halved fault on the schematic, caught by the dropout row at 1.7683 V, sf, 125 C (build:layout_top, build:fault_cd2_removed). The dc bench reads the pass gate and fb, which the top cell must label.
    * - 4
      - The CI estimate came to about 65 minutes, with 7.7 s of model loading in each of 310 runs.
      - Decks read the corner's model files as ``.include`` lines, each bench holds its analysis to a share, and doc/runtime.md records the seconds after each bench.

@@ -2,7 +2,7 @@
 
 lic-ldo-sizer sizes output-capacitorless LDO regulators on SKY130 and carries one of them, a three-stage class AB LDO after "Three-Stage CMOS LDO with Optimized Power and Dynamic Performance for Portable Devices" (section 2), through layout and sign-off. The regulator takes 2.0 to 3.0 V on vin, gives 1.8 V on vout from a 1.2 V reference, and serves 0 to 20 mA into 0 to 100 pF with no external capacitor.
 
-The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, evaluates the design equations and the small-signal network of the reference paper, reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. This release has two cells of the block, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. The rest of the block is listed in signoff/pending.
+The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, evaluates the design equations and the small-signal network of the reference paper, reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. The whole block `ldo` is written as eight cells and held by the dc bench at schematic level over the corners and mismatch. Two of its cells are laid out, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. What is not yet built or met is listed in signoff/pending.
 
 ## Set-up
 
@@ -39,11 +39,20 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer pass design/ldo.sizes.tcl` | gmid/pass_finger.sp, the sizes | the pass device finger count and the top of the pass-gate range, on standard output |
 | `bin/ldo-sizer model FILE` | a parameter file such as tests/cases/model_first_cut.tcl | the closed-form terms, GBW, phase margin and right-half-plane counts at each load condition, on standard output |
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
-| `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | ldo_pass.spice and ldo_divider.spice in cells/ or FOLDER |
+| `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
+| `bin/ldo-sizer verify design/ldo.sizes.tcl` | the sizes, benches/dc.sp, the gm/ID tables | the dc bench at tt, 27 C, VIN 2.0 V beside a hand calculation of the quiescent current and vout, on standard output; its netlists and run in build/verify/ |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
 | `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
 
 DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one thread in a folder of its own under build/, and reads the kit's corner sections as `.include` lines rather than through `.lib`, which loads the models in a fraction of the time.
+
+## Benches
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled | iq_ua, gate_headroom_v, mo1_ua, mu1_ua, mu1r_ua, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v |
+
+The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider and reference currents are those of 27 C at every temperature. benches/probes/ holds probe decks that are not part of sign-off.
 
 The committed netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/cells/.
 
@@ -54,5 +63,6 @@ The committed netlists in cells/ are generated and say so in their first line. s
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
 | doc/sizing.md | the gm/ID tables, their lookups and the pass device sweep |
 | doc/model.md | the equation model, its small-signal network, the right-half-plane count and the figures of merit |
-| doc/layout.md | the cells, their ports, arrangement and straps |
+| doc/block.md | the block's cells, circuit, dc bench and dc results |
+| doc/layout.md | the drawn cells, their ports, arrangement and straps |
 | doc/runtime.md | measured run times of the checks and of one transient |

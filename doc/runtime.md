@@ -88,3 +88,19 @@ These figures were measured on commit 58ca3be under `taskset -c 0,1`.
 | `tclsh tests/all.tcl` | 141 tests | 17.5 s |
 
 Most of the model's time goes into math::linearalgebra::solvePGauss, about 3.3 ms for the 14 by 14 real system of one frequency of the block's network.
+
+## The dc bench
+
+These figures were measured on the netlists of commit 7d24a37.
+
+`taskset -c 0,1 signoff run signoff/ldo.toml` took 4 min 55 s of wall time and ended SIGNOFF OPEN.
+
+| Check | Work | Seconds in report.json |
+|---|---|---|
+| spec | 34 dc runs at the corners and 60 mismatch samples | 228.8 |
+| faults | guard ring missing, metal spacing cut, pass device W halved (17 dc runs) | 65.3 |
+| drc | both drawn cells | 13.4 |
+| lvs | both drawn cells | 7.0 |
+| pex | both drawn cells | 41.9 |
+
+One dc run is a transient of 502 us with a step of at most 100 ns. `bin/ldo-sizer verify design/ldo.sizes.tcl`, which runs it once through the includes at tt, 27 C, took 4.4 s on an idle machine. The same deck by hand, `ngspice -b benches/dc.sp`, took 6.9 s, most of it reading the models through `.lib`. A run that reaches a false solution repeats its transient, which happened in 2 of the 94 runs. The architecture's share for a dc run was 1.5 s of analysis for an op and two dc sweeps, which the transient replaces (doc/block.md, "The dc bench").
