@@ -104,3 +104,5 @@ These figures were measured on the netlists of commit 7d24a37.
 | pex | both drawn cells | 41.9 |
 
 One dc run is a transient of 502 us with a step of at most 100 ns. `bin/ldo-sizer verify design/ldo.sizes.tcl`, which runs it once through the includes at tt, 27 C, took 4.4 s on an idle machine. The same deck by hand, `ngspice -b benches/dc.sp`, took 6.9 s, most of it reading the models through `.lib`. A run that reaches a false solution repeats its transient, which happened in 2 of the 94 runs. The architecture's share for a dc run was 1.5 s of analysis for an op and two dc sweeps, which the transient replaces (doc/block.md, "The dc bench").
+
+.ci/run on commit 467d431 ran from a fresh clone with an empty HOME under `taskset -c 0,1` in 5 min 25 s, with 164 tests and SIGNOFF OPEN.
