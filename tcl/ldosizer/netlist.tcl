@@ -98,8 +98,7 @@ proc ldosizer::netlist::pass {sizes source} {
     set width [number [dict get $sizes pass finger_width]]
     set length [number [dict get $sizes pass length]]
 
-    append text [header $source]
-    append text ".subckt ldo_pass vout gate vin vss\n"
+    append text [header $source] [opening ldo_pass]
     append text "XMP vout gate vin vin $pmos w=$width l=$length m=$fingers\n"
     append text ".ends ldo_pass\n"
     return $text
@@ -113,8 +112,7 @@ proc ldosizer::netlist::divider {sizes source} {
     set units [dict get $sizes divider units]
     set upper [expr {$units / 3}]
 
-    append text [header $source]
-    append text ".subckt ldo_divider sense fb vss\n"
+    append text [header $source] [opening ldo_divider]
     set nodes [list sense]
     for {set i 1} {$i < $units} {incr i} {
         lappend nodes [expr {$i == $upper ? "fb" : "n$i"}]

@@ -23,7 +23,8 @@ proc ldosizer::verify::fail {message} {
     return -code error -errorcode {LDOSIZER VERIFY} $message
 }
 
-proc ldosizer::verify::units {size} {
+# the drawn width of a device entry: its width times its count of units
+proc ldosizer::verify::width {size} {
     expr {[dict get $size w] * ([dict exists $size m] ? [dict get $size m] : 1)}
 }
 
@@ -48,8 +49,8 @@ proc ldosizer::verify::reference_current {sizes} {
         fail "the reference pair has unequal lengths"
     }
     set resistor [resistance 0.35 [dict get $sizes reference resistor_length]]
-    set narrow [units $diode]
-    set wide [units $degenerated]
+    set narrow [width $diode]
+    set wide [width $degenerated]
 
     set low 1e-9
     set high 1e-4
@@ -74,27 +75,29 @@ proc ldosizer::verify::reference_current {sizes} {
 proc ldosizer::verify::hand {sizes} {
     variable vref
     set reference [reference_current $sizes]
-    set pmos_unit [units [dict get $sizes reference mirror]]
-    set nmos_unit [units [dict get $sizes reference diode]]
+    set pmos_unit [width [dict get $sizes reference mirror]]
+    set nmos_unit [width [dict get $sizes reference diode]]
     set bias [dict get $sizes bias]
 
     foreach source {tail_source bn_source cn_source n_source clamp_source} {
-        dict set currents $source [expr {$reference * [units [dict get $bias $source]] / $pmos_unit}]
+        dict set currents $source [expr {$reference * [width [dict get $bias $source]] / $pmos_unit}]
     }
     foreach sink {bp_sink p_sink} {
-        dict set currents $sink [expr {$reference * [units [dict get $bias $sink]] / $nmos_unit}]
+        dict set currents $sink [expr {$reference * [width [dict get $bias $sink]] / $nmos_unit}]
     }
-    set input_ratio [expr {double([units [dict get $sizes first input]]) / [units [dict get $sizes first follower]]}]
+    set input_ratio [expr {double([width [dict get $sizes first input]]) / [width [dict get $sizes first follower]]}]
     dict set currents first_stage [expr {$input_ratio * [dict get $currents tail_source]}]
-    set sink_ratio [expr {double([units [dict get $sizes second sink]]) / [units [dict get $bias cn_diode]]}]
+    set sink_ratio [expr {double([width [dict get $sizes second sink]]) / [width [dict get $bias cn_diode]]}]
     dict set currents second_stage [expr {$sink_ratio * [dict get $currents cn_source]}]
     dict set currents reference [expr {2 * $reference}]
 
+    # the writer puts a third of the units above fb
     set divider [dict get $sizes divider]
-    set ratio [expr {1 + 1.0 / 2}]
+    set units [dict get $divider units]
+    set ratio [expr {double($units) / ($units - $units / 3)}]
     set vout [expr {$ratio * $vref}]
     set unit [resistance [dict get $divider unit_width] [dict get $divider unit_length]]
-    dict set currents divider [expr {$vout / ([dict get $divider units] * $unit)}]
+    dict set currents divider [expr {$vout / ($units * $unit)}]
 
     set iq 0
     foreach value [dict values $currents] {
