@@ -129,7 +129,7 @@ Each finding was checked against the kit before the architecture changed. None o
      - The 0.35 um resistor body is 0.271 um wide in the kit model, so the planned R_QFG gives 12.6 us at the high res and cap corner, and ngspice drops the resistor's temperature coefficients at every corner.
      - The QFG time constant at tt, 27 C is held to 5.0 to 6.5 us, about 6 MOhm. The sizer applies the model card's coefficients by hand, and a characterisation run scales the resistors at -40 and 125 C.
      - Sizer tests of the window at both res corners and both temperature ends.
-     - no (build:sizer, build:resistor_temperature)
+     - in part: tests/size.test refuses a time constant just outside 3 and 10 us at each res corner and each temperature end (size-3.2 to size-3.9) and matches the hand coefficients with a plain ngspice resistor at -40 and 125 C (size-1.1); the sized R_QFG is not yet in the committed sizes (build:sizer, build:resistor_temperature)
    * - 3
      - Under a layout fault signoff probes only nets labelled in the top cell, so a bench that reads the pass gate or MO1's gate loses its run and the fault is never caught.
      - Every inner net that a bench reads is labelled on metal in the top cell.

@@ -38,7 +38,11 @@ proc ldosizer::pass::fingers {current targets} {
         fail "a finger current of '$current' A cannot carry the load"
     }
     set needed [expr {[dict get $targets load_current] * (1 + [dict get $targets margin])}]
-    return [expr {int(ceil($needed / $current - 1e-9))}]
+    set count [expr {int(ceil($needed / $current - 1e-9))}]
+
+    # the array is drawn in rows of equal length
+    set rows [expr {[dict exists $targets rows] ? [dict get $targets rows] : 1}]
+    return [expr {$rows * int(ceil($count / double($rows)))}]
 }
 
 # Each leakage is {corner temp vsd vsg}, the VSG at which the whole device

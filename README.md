@@ -39,6 +39,7 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer pass design/ldo.sizes.tcl` | gmid/pass_finger.sp, the sizes | the pass device finger count and the top of the pass-gate range, on standard output |
 | `bin/ldo-sizer model FILE` | a parameter file such as tests/cases/model_first_cut.tcl | the closed-form terms, GBW, phase margin and right-half-plane counts at each load condition, on standard output |
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
+| `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
 | `bin/ldo-sizer verify design/ldo.sizes.tcl` | the sizes, benches/dc.sp, the gm/ID tables | the dc bench at tt, 27 C, VIN 2.0 V beside a hand calculation of the quiescent current and vout, on standard output; its netlists and run in build/verify/ |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
@@ -52,7 +53,7 @@ DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one
 |---|---|---|
 | benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled | iq_ua, gate_headroom_v, mo1_ua, mu1_ua, mu1r_ua, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v |
 
-The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider and reference currents are those of 27 C at every temperature. benches/probes/ holds probe decks that are not part of sign-off.
+The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider and reference currents are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
 
 The committed netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/cells/.
 
@@ -61,6 +62,7 @@ The committed netlists in cells/ are generated and say so in their first line. s
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
+| doc/design.md | the design targets and choices, and what the sizer does with each |
 | doc/sizing.md | the gm/ID tables, their lookups and the pass device sweep |
 | doc/model.md | the equation model, its small-signal network, the right-half-plane count and the figures of merit |
 | doc/block.md | the block's cells, circuit, dc bench and dc results |
