@@ -137,18 +137,6 @@ proc ldosizer::size::read {path} {
     return $design
 }
 
-proc ldosizer::size::number {key value bound} {
-    if {![string is double -strict $value]} {
-        fail "key $key is not a number: '$value'"
-    }
-    if {$bound eq "positive" && $value <= 0} {
-        fail "key $key = $value must be positive"
-    }
-    if {$bound eq "non_negative" && $value < 0} {
-        fail "key $key = $value must not be negative"
-    }
-}
-
 proc ldosizer::size::check {design} {
     variable keys
     variable members
@@ -162,7 +150,7 @@ proc ldosizer::size::check {design} {
         }
         switch -- $kind {
             positive - non_negative {
-                number $key $value $kind
+                ldosizer::model::bounded $key $value $kind
             }
             count - whole {
                 if {![string is entier -strict $value] || $value < ($kind eq "count" ? 1 : 0)} {
@@ -174,7 +162,7 @@ proc ldosizer::size::check {design} {
                     fail "key $key must hold two numbers, lower first: '$value'"
                 }
                 foreach item $value {
-                    number $key $item non_negative
+                    ldosizer::model::bounded $key $item non_negative
                 }
                 if {[lindex $value 0] >= [lindex $value 1]} {
                     fail "key $key must hold two numbers, lower first: '$value'"
@@ -198,7 +186,7 @@ proc ldosizer::size::check {design} {
                     if {$corner ni {tt ss ff sf fs}} {
                         fail "key $key names '$corner', which is not a process corner of the kit"
                     }
-                    number $key $temp any
+                    ldosizer::model::bounded $key $temp any
                 }
             }
             default {
@@ -214,11 +202,11 @@ proc ldosizer::size::check {design} {
                     }
                     if {$member eq "lengths"} {
                         foreach item [dict get $value $member] {
-                            number $key.$member $item positive
+                            ldosizer::model::bounded $key.$member $item positive
                         }
                         continue
                     }
-                    number $key.$member [dict get $value $member] positive
+                    ldosizer::model::bounded $key.$member [dict get $value $member] positive
                 }
                 foreach member [dict keys $value] {
                     if {$member ni [string map {? ""} [dict get $members $kind]]} {
