@@ -135,4 +135,11 @@ test size-6.2 {the sizer prints its decision and basis for every step} -body {
     set steps
 } -result {divider pass reference bias first second qfg compensation mismatch}
 
+test size-6.3 {a full load of 10 mA halves the pass device, as the hand ratio 10/20 predicts within 25%} -body {
+    set design [ldosizer::size::read design/ldo.tcl]
+    set half [ldosizer::size::run [dict set design targets load_currents {0 1e-3 10e-3}] [file join $work half]]
+    set ratio [expr {double([dict get $half pass fingers]) / [dict get [ldosizer::sizes::read $sized] pass width] * 20}]
+    list [dict get $half pass fingers] [expr {abs($ratio / 0.5 - 1) <= 0.25}]
+} -result {72 1}
+
 cleanupTests
