@@ -9,12 +9,10 @@ namespace eval ldosizer::size {
     # capacitors, with the res_xhigh_po sheet resistance of each.
     variable corners {tt 2000.0 ll 1700.0 hh 2300.0}
 
-    # Temperature coefficients of the kit's model cards. ngspice drops those
-    # of res_xhigh_po, whose tc1 depends on the sheet resistance, and applies
-    # those of res_high_po itself.
+    # Temperature coefficients of the res_xhigh_po model card, which ngspice
+    # drops; its tc1 depends on the sheet resistance.
     variable xhigh_body {tc1 -1.47e-3 tc1_per_sheet -5e-7 tc2 2.7e-6 tnom 25}
     variable xhigh_head {tc1 -4.3e-4 tc2 -1.3e-5 tnom 25}
-    variable high_body {tc1 0.514e-3 tc2 0.122e-5 tnom 30}
 
     # Pelgrom coefficients of the kit: V um for the devices, fraction um for res_xhigh_po
     variable pelgrom {nfet 8.2e-3 pfet 12e-3 resistor 4.64e-2}
@@ -513,7 +511,6 @@ proc ldosizer::size::first {design passives reference} {
     set beta [expr {[dict get $design targets vref] / [dict get $design targets vout]}]
     set pair [expr {sqrt(2.0) * [dict get $pelgrom nfet] / sqrt($input_width * [dict get $input length])}]
     set load_width [dict get $load unit_width]
-    set table_length [expr {min([tcl::mathfunc::max {*}$ldosizer::gmid::lengths], [lindex [dict get $load lengths] end])}]
     set chosen ""
     foreach length [dict get $load lengths] {
         set table_length [expr {min($length, [tcl::mathfunc::max {*}$ldosizer::gmid::lengths])}]
@@ -765,7 +762,6 @@ proc ldosizer::size::model_parameters {design first second pass_small passives c
 }
 
 proc ldosizer::size::high_po {passives length} {
-    variable high_body
     set values [dict get $passives tt high_0p35]
     # ngspice gives res_high_po at 27 C with its coefficients applied
     return [expr {[dict get $values slope] * $length + [dict get $values head]}]
