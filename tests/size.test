@@ -142,4 +142,41 @@ test size-6.3 {a full load of 10 mA halves the pass device, as the hand ratio 10
     list [dict get $half pass fingers] [expr {abs($ratio / 0.5 - 1) <= 0.25}]
 } -result {72 1}
 
+test size-7.1 {the divider's sigma(vout) estimate lies within 20% of 100 mismatch samples of the divider alone} -body {
+    set divider [dict get [ldosizer::sizes::read design/ldo.sizes.tcl] divider]
+    set estimate [ldosizer::size::divider_sigma 1.8 [dict get $divider units] [dict get $divider unit_width] \
+        [dict get $divider unit_length] [dict get $ldosizer::size::pelgrom resistor]]
+    set figures [ldosizer::ngspice::run tests/cases/divider_mismatch.sp [file join $work divider_mismatch] -figures sigma_vout_mv]
+    set simulated [expr {[lindex [dict get $figures sigma_vout_mv] 0] * 1e-3}]
+    expr {abs($simulated / $estimate - 1) <= 0.2}
+} -result 1
+
+# p2 = 1/(R_CC C_CC + C_CC T), so with C_CC = 1 pF and R_CC = 10 kOhm a row of
+# T = 100 kOhm needs 400 kOhm for p2/z2 = 0.8 and one of 50 kOhm needs 200 kOhm.
+proc window_row {current rest} {
+    dict create current $current capacitance 1e-10 p2 [expr {1.0 / (1e4 * 1e-12 + 1e-12 * $rest)}]
+}
+
+test size-8.1 {the R_CC of the p2/z2 window is four times the larger rest, listed first} -body {
+    lassign [ldosizer::size::window_resistance [list [window_row 0 1e5] [window_row 1e-3 5e4]] 1e-12 1e4 0.8] needed current
+    list [format %.4g $needed] $current
+} -result {4e+05 0}
+
+test size-8.2 {the R_CC of the p2/z2 window is four times the larger rest, listed last} -body {
+    lassign [ldosizer::size::window_resistance [list [window_row 0 5e4] [window_row 1e-3 1e5]] 1e-12 1e4 0.8] needed current
+    list [format %.4g $needed] $current
+} -result {4e+05 1e-3}
+
+test size-9.1 {res_high_po from the passives run at 125 and -40 C follows its model card's coefficients by hand} -body {
+    set passives [ldosizer::size::passives [design_with {}] [file join $work passives]]
+    # body tc1 = 0.514e-3 and tc2 = 1.22e-6 about tnom = 30 C; the head of 20 um has none
+    set result {}
+    foreach temp {125 -40} {
+        set body [expr {(1 + 0.514e-3 * ($temp - 30) + 1.22e-6 * pow($temp - 30, 2)) / (1 + 0.514e-3 * (27 - 30) + 1.22e-6 * 9)}]
+        set hand [expr {$body * [ldosizer::size::high_po $passives 1000.0]}]
+        lappend result [expr {abs([ldosizer::size::high_po $passives 1000.0 $temp] / $hand - 1) < 0.005}]
+    }
+    set result
+} -result {1 1}
+
 cleanupTests

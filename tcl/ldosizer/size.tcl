@@ -234,25 +234,42 @@ proc ldosizer::size::xhigh_factors {sheet temp} {
 
 # The passives at each resistor corner: per-length and head values of each
 # resistor body, the MIM unit and the end capacitance of 1000 um of the
-# 0.35 um body.
+# 0.35 um body. The typical corner is also run at the temperature ends for
+# res_high_po, whose coefficients ngspice applies.
 proc ldosizer::size::passives {design folder} {
     variable passives_deck
     variable corners
     set result {}
+    set temperatures [dict get $design targets temperatures]
+    set runs {}
     foreach corner [dict keys $corners] {
-        set figures [ldosizer::ngspice::run $passives_deck [file join $folder passives_$corner] \
-            -corner $corner -params [list side [dict get $design mim side]] \
+        lappend runs $corner 27
+    }
+    foreach temp $temperatures {
+        if {$temp != 27} {
+            lappend runs tt $temp
+        }
+    }
+    foreach {corner temp} $runs {
+        set figures [ldosizer::ngspice::run $passives_deck [file join $folder passives_${corner}_$temp] \
+            -corner $corner -temp $temp -params [list side [dict get $design mim side]] \
             -figures {xhigh_0p35_1 xhigh_0p35_2 xhigh_1p41_1 xhigh_1p41_2 high_0p35_1 high_0p35_2 mim_unit_f resistor_end_f}]
+        set values {}
         foreach {name short long} {xhigh_0p35 100.0 200.0 xhigh_1p41 100.0 200.0 high_0p35 20.0 40.0} {
             set first [lindex [dict get $figures ${name}_1] 0]
             set second [lindex [dict get $figures ${name}_2] 0]
             set slope [expr {($second - $first) / ($long - $short)}]
             set head [expr {$first - $slope * $short}]
             if {$slope <= 0} {
-                fail "$passives_deck at $corner: $name does not grow with its length"
+                fail "$passives_deck at $corner, $temp C: $name does not grow with its length"
             }
-            dict set result $corner $name [list slope $slope head $head]
+            dict set values $name [list slope $slope head $head]
         }
+        if {$temp != 27} {
+            dict set result temperatures $temp high_0p35 [dict get $values high_0p35]
+            continue
+        }
+        dict set result $corner $values
         dict set result $corner mim [lindex [dict get $figures mim_unit_f] 0]
         dict set result $corner end_per_um [expr {[lindex [dict get $figures resistor_end_f] 0] / 1002.08}]
     }
@@ -761,14 +778,36 @@ proc ldosizer::size::model_parameters {design first second pass_small passives c
         ea_load [dict get $design compensation ea_load]]
 }
 
-proc ldosizer::size::high_po {passives length} {
-    set values [dict get $passives tt high_0p35]
-    # ngspice gives res_high_po at 27 C with its coefficients applied
+# ngspice gives res_high_po with its temperature coefficients applied, so the
+# value at another temperature is read from the passives run there.
+proc ldosizer::size::high_po {passives length {temp 27}} {
+    if {$temp == 27} {
+        set values [dict get $passives tt high_0p35]
+    } else {
+        set values [dict get $passives temperatures $temp high_0p35]
+    }
     return [expr {[dict get $values slope] * $length + [dict get $values head]}]
 }
 
-# design procedure step 5, in part: C_CB for the GBW. R_CC, C_CC, R_M and
-# C_M are the design file's, and the model's margins with them are printed.
+# The R_CC that puts p2/z2 at the window's lower end, from
+# p2/z2 = R_CC / (R_CC + 1/gm6 + C3/(C_CB Gm3)), at the condition that needs most.
+proc ldosizer::size::window_resistance {rows c_cc r_cc low} {
+    set needed 0.0
+    set worst {}
+    foreach row $rows {
+        set rest [expr {1.0 / ([dict get $row p2] * $c_cc) - $r_cc}]
+        set value [expr {$low / (1.0 - $low) * $rest}]
+        if {$value > $needed} {
+            set needed $value
+            set worst [list [dict get $row current] [dict get $row capacitance]]
+        }
+    }
+    return [list $needed {*}$worst]
+}
+
+# design procedure steps 5 and 7: C_CB for the GBW in whole MIM units. R_CC,
+# C_CC, R_M and C_M are the design file's, R_CC and R_M rounded to whole
+# squares, and the model is evaluated with the rounded values.
 proc ldosizer::size::compensation {design passives first second pass_small} {
     set choice [dict get $design compensation]
     set unit [dict get $passives tt mim]
@@ -779,28 +818,45 @@ proc ldosizer::size::compensation {design passives first second pass_small} {
         $c_cb_units [expr {$c_cb_units * $unit * 1e12}] \
         [expr {$gm1 / (2 * $pi * $c_cb_units * $unit) / 1e3}] [expr {[dict get $choice gbw] / 1e3}]]
 
-    set r_cc [high_po $passives [dict get $choice r_cc_length]]
-    set r_m [high_po $passives [dict get $choice r_m_length]]
+    set r_cc_length [squares 0.35 [expr {round([dict get $choice r_cc_length] / 0.35)}]]
+    set r_m_length [squares 0.35 [expr {round([dict get $choice r_m_length] / 0.35)}]]
+    set r_cc [high_po $passives $r_cc_length]
+    set r_m [high_po $passives $r_m_length]
+    set c_cc [expr {[dict get $choice c_cc_units] * $unit}]
     set values [dict create c_cb [expr {$c_cb_units * $unit}] r_cc $r_cc \
-        c_cc [expr {[dict get $choice c_cc_units] * $unit}] r_m $r_m c_m [expr {[dict get $choice c_m_units] * $unit}]]
+        c_cc $c_cc r_m $r_m c_m [expr {[dict get $choice c_m_units] * $unit}]]
     set parameters [model_parameters $design $first $second $pass_small $passives $values]
     set evaluated [ldosizer::model::evaluate $parameters]
     lassign [dict get $evaluated least] current capacitance margin
-    decide [format "compensation: R_CC %g um (%.3g kOhm), C_CC %d units, R_M %g um (%.3g kOhm), C_M %d units from the design file" \
-        [dict get $choice r_cc_length] [expr {$r_cc / 1e3}] [dict get $choice c_cc_units] \
-        [dict get $choice r_m_length] [expr {$r_m / 1e3}] [dict get $choice c_m_units]]
+    decide [format "compensation: R_CC %g um of res_high_po (%.3g kOhm), C_CC %d units, R_M %g um (%.3g kOhm), C_M %d units from the design file" \
+        $r_cc_length [expr {$r_cc / 1e3}] [dict get $choice c_cc_units] \
+        $r_m_length [expr {$r_m / 1e3}] [dict get $choice c_m_units]]
+    set at {}
+    foreach temp [dict get $design targets temperatures] {
+        if {$temp == 27} continue
+        lappend at [format "%.3g kOhm at %g C" [expr {[high_po $passives $r_cc_length $temp] / 1e3}] $temp]
+    }
+    decide "compensation: R_CC [join $at {, }] (res_high_po, whose coefficients the simulator applies)"
+
     set ratios {}
     foreach row [dict get $evaluated rows] {
         lappend ratios [format %.2f [dict get $row p2_z2]]
     }
-    decide [format "compensation: model least phase margin %.1f deg at IL %g mA, C_L %g pF, %s; p2/z2 over the six conditions %s" \
+    lassign [dict get $choice p2_z2] low
+    lassign [window_resistance [dict get $evaluated rows] $c_cc $r_cc $low] needed worst_current worst_capacitance
+    decide [format "compensation: p2/z2 over the six conditions %s; %g needs R_CC of at least %.3g MOhm, %g times 1/gm6 + C3/(C_CB Gm3) at IL %g mA, C_L %g pF (model terms)" \
+        [join $ratios {, }] $low [expr {$needed / 1e6}] [expr {$low / (1.0 - $low)}] \
+        [expr {$worst_current * 1e3}] [expr {$worst_capacitance * 1e12}]]
+    set target [dict get $design targets phase_margin]
+    decide [format "compensation: model least phase margin %.1f deg at IL %g mA, C_L %g pF, %s the target of %g deg; %s" \
         $margin [expr {$current * 1e3}] [expr {$capacitance * 1e12}] \
-        [expr {[dict get $evaluated stable] ? "no right-half-plane natural frequency" : "UNSTABLE"}] [join $ratios {, }]]
+        [expr {$margin >= $target ? "meeting" : "below"}] $target \
+        [expr {[dict get $evaluated stable] ? "no right-half-plane natural frequency" : "UNSTABLE"}]]
     if {![dict get $evaluated stable]} {
         fail "target targets.phase_margin: the model finds a right-half-plane natural frequency"
     }
     set sizes [dict create c_cb_units $c_cb_units c_cc_units [dict get $choice c_cc_units] \
-        c_m_units [dict get $choice c_m_units] r_cc_length [dict get $choice r_cc_length] r_m_length [dict get $choice r_m_length]]
+        c_m_units [dict get $choice c_m_units] r_cc_length $r_cc_length r_m_length $r_m_length]
     return [dict create sizes $sizes evaluated $evaluated]
 }
 
@@ -890,7 +946,7 @@ proc ldosizer::size::text {design result source} {
         trec "transient enhancement: the design file's devices, R_QFG for the time constant window" [list \
             overshoot [dict get $trec overshoot] clamp [dict get $trec clamp] undershoot [dict get $trec undershoot] \
             mirror [dict get $trec mirror] qfg_length [dict get $qfg trec] coupling_units [dict get $design qfg coupling_units]] \
-        compensation "compensation: C_CB for the GBW, the rest by the model's least phase margin" $compensation \
+        compensation "compensation: C_CB for the GBW; R_CC, C_CC, R_M and C_M of the design file in whole squares and units" $compensation \
         mim "MIM unit of cap_mim_m3_1" [list side [dict get $design mim side]]]
 
     set text "# generated by bin/ldo-sizer size from $source; widths and lengths in um\n"
