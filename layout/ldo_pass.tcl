@@ -7,8 +7,8 @@ set fingers [ldosizer::sizes::fingers $sizes]
 set width [dict get $sizes pass finger_width]
 set length [dict get $sizes pass length]
 
-# Two rows of 75 fingers give a 60 by 42 um array. One row would be 119 by 20 um
-# and three rows 40 by 64 um.
+# Two rows of 72 fingers give a 58 by 42 um array. One row would be 115 by 20 um
+# and three rows 38 by 64 um.
 set rows 2
 if {$fingers % $rows != 0} {
     error "ldo_pass: $fingers fingers do not split into $rows equal rows"

@@ -59,19 +59,21 @@ test pass-3.3 {the gate comes closest to vin at fs, 125 C and VSD = 1.2 V} -body
     lrange [dict get $sweep closest] 0 2
 } -result {fs 125 1.2}
 
-# second simulation of the committed 150-finger array
-test pass-4.1 {the array carries 150 finger currents at sf, 125 C} -body {
+# second simulation of the committed array
+set fingers [ldosizer::sizes::fingers [ldosizer::sizes::read [file join $root design ldo.sizes.tcl]]]
+
+test pass-4.1 {the array carries its fingers' currents at sf, 125 C} -body {
     set finger [ldosizer::ngspice::run gmid/pass_finger.sp [file join $work finger_sf] \
         -corner sf -temp 125 -figures drive_a]
     set array [ldosizer::ngspice::run tests/cases/pass_array_point.sp [file join $work array_sf] \
         -corner sf -temp 125 -figures array_a]
-    set ratio [expr {[dict get $array array_a] / (150 * [dict get $finger drive_a])}]
+    set ratio [expr {[dict get $array array_a] / ($fingers * [dict get $finger drive_a])}]
     expr {abs($ratio - 1) < 0.01}
 } -result 1
 
 test pass-4.2 {the array carries the divider current at the swept VSG, fs, 125 C} -body {
     set finger [ldosizer::ngspice::run gmid/pass_finger.sp [file join $work finger_fs] \
-        -corner fs -temp 125 -params [list leak [expr {3.9e-6 / 150}]] -figures vsg_high_v]
+        -corner fs -temp 125 -params [list leak [expr {3.9e-6 / $fingers}]] -figures vsg_high_v]
     set vsg [dict get $finger vsg_high_v]
     set array [ldosizer::ngspice::run tests/cases/pass_array_point.sp [file join $work array_fs] \
         -corner fs -temp 125 -params [list vsg $vsg vsd 1.2] -figures array_a]
