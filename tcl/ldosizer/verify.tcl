@@ -1,8 +1,10 @@
 namespace eval ldosizer::verify {
-    namespace export hand simulate report
+    namespace export hand simulate report design_of model probe margins
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable bench [file join $root benches dc.sp]
+    variable probe [file join $root benches probes tian_probe.sp]
+    variable linear [file join $root benches probes linear_resistors.spice]
 
     # res_xhigh_po at tt, ohm per um of length, heads included (the kit model
     # at 27 C: the 0.35 um body is 0.271 um wide electrically)
@@ -126,6 +128,84 @@ proc ldosizer::verify::simulate {sizes source folder} {
         dict set values $name [lindex [dict get $result $name] end]
     }
     return $values
+}
+
+# The design file of a sizes file: design/ldo.sizes.tcl comes from design/ldo.tcl.
+proc ldosizer::verify::design_of {sizes_path} {
+    set name [file tail $sizes_path]
+    if {![string match *.sizes.tcl $name]} {
+        fail "$sizes_path is not named DESIGN.sizes.tcl, so its design file is not known; name it with --design"
+    }
+    return [file join [file dirname $sizes_path] [string range $name 0 end-10].tcl]
+}
+
+# The sizer is run again on the design file, and its sizes must be the file's,
+# so that the model's figures belong to the netlist that is simulated.
+proc ldosizer::verify::model {sizes_path design_path folder} {
+    set design [ldosizer::size::read $design_path]
+    set result [ldosizer::size::run $design $folder]
+    set expected [ldosizer::size::text $design $result $design_path]
+    set channel [open $sizes_path r]
+    set given [read $channel]
+    close $channel
+    # the first line names the design file as it was given
+    if {[lrange [split $given \n] 1 end] ne [lrange [split $expected \n] 1 end]} {
+        fail "$sizes_path is not what bin/ldo-sizer size writes from $design_path, so the model's figures would not be its own"
+    }
+    set rows {}
+    foreach row [dict get $result compensation evaluated rows] {
+        lappend rows [dict create current [dict get $row current] capacitance [dict get $row capacitance] \
+            gbw [dict get $row gbw] first [lindex [dict get $row crossings] 0 1] least [dict get $row pm]]
+    }
+    return $rows
+}
+
+# The Tian probe on the netlist of the sizes at each load condition of the
+# model, tt, 27 C, VIN 2.0 V.
+proc ldosizer::verify::probe {sizes source rows folder} {
+    variable probe
+    variable linear
+    ldosizer::netlist::write $sizes $source [file join $folder cells]
+    file mkdir [file join $folder benches probes]
+    file copy -force $linear [file join $folder benches probes]
+    set here [pwd]
+    cd $folder
+    set result {}
+    set status [catch {
+        foreach row $rows {
+            set current [dict get $row current]
+            set capacitance [dict get $row capacitance]
+            set figures [ldosizer::ngspice::run $probe [file join $folder probe_${current}_$capacitance] -corner tt \
+                -params [list vdd 2.0 load $current cl $capacitance] -figures {gbw_hz pm_deg}]
+            lappend result [dict create current $current capacitance $capacitance \
+                gbw [lindex [dict get $figures gbw_hz] 0] pm [lindex [dict get $figures pm_deg] 0]]
+        }
+    } message]
+    cd $here
+    if {$status} {
+        return -code error -errorcode {LDOSIZER VERIFY} $message
+    }
+    return $result
+}
+
+proc ldosizer::verify::margins {model probed} {
+    if {[llength $model] != [llength $probed]} {
+        fail "the model has [llength $model] load conditions and the probe [llength $probed]"
+    }
+    set lines [list "loop at the sense cut, tt, 27 C, VIN = 2.0 V: the model beside benches/probes/tian_probe.sp" ""]
+    lappend lines [format "%-6s %-6s %10s %10s %10s %10s %10s" IL C_L "GBW model" "GBW probe" "PM model" "PM probe" "PM least"]
+    lappend lines [format "%-6s %-6s %10s %10s %10s %10s %10s" mA pF kHz kHz deg deg deg]
+    foreach row $model measured $probed {
+        if {[dict get $row current] != [dict get $measured current] || [dict get $row capacitance] != [dict get $measured capacitance]} {
+            fail "the model and the probe list their load conditions in different orders"
+        }
+        lappend lines [format "%-6g %-6g %10.4g %10.4g %10.1f %10.1f %10.1f" \
+            [expr {[dict get $row current] * 1e3}] [expr {[dict get $row capacitance] * 1e12}] \
+            [expr {[dict get $row gbw] / 1e3}] [expr {[dict get $measured gbw] / 1e3}] \
+            [dict get $row first] [dict get $measured pm] [dict get $row least]]
+    }
+    lappend lines "" "PM model and PM probe are read at the first unity crossing; PM least is the model's least over every crossing"
+    return [join $lines \n]
 }
 
 proc ldosizer::verify::report {hand simulated} {
