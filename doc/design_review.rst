@@ -26,8 +26,8 @@ First review
      - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
      - high
      - The highest pass-gate voltage comes from a pass device sweep at ff and fs, 125 C. The second stage pull-up is sized to reach it, and a longer pass device is considered.
-     - ``bin/ldo-sizer pass`` sweeps one pass device finger at ff and fs, 125 C, VSD 0.2 and 1.2 V, and finds that the pass gate must reach VIN - 0.335 V (fs, 125 C, VSD 1.2 V), as doc/sizing.md records. Tests pass-3.3 and pass-4.2 check the corner it picks and the VSG against the 150-finger netlist. The dc bench prints vin minus the pass-gate voltage at IL = 0 at every corner. In the signoff run of doc/block.md it is 0.317 V at fs, 125 C and 0.359 V at ff, 125 C, VIN 3.0 V, where vout stays at 1.7994 and 1.7993 V and iq at 21.6 and 21.2 uA. A sizer test refuses a looser target.
-     - the sweep and the dc bench on the schematic (build:sizer)
+     - ``bin/ldo-sizer pass`` sweeps one pass device finger at ff and fs, 125 C, VSD 0.2 and 1.2 V, and finds that the pass gate must reach VIN - 0.335 V (fs, 125 C, VSD 1.2 V), as doc/sizing.md records. Tests pass-3.3 and pass-4.2 check the corner it picks and the VSG against the committed netlist. The dc bench prints vin minus the pass-gate voltage at IL = 0 at every corner. In the signoff run of doc/block.md it is 0.320 V at fs, 125 C and 0.362 V at ff, 125 C, VIN 3.0 V, where vout stays at 1.7993 V and iq at 21.2 and 20.8 uA. The sizer refuses a looser target (size-2.1 and size-5.4).
+     - yes, on the schematic
    * - 3
      - Fixed 0.5 V biases for the TREC devices leave MO1 leaking at sf, 125 C and MU1 dead at sf, -40 C.
      - high
@@ -49,9 +49,9 @@ First review
    * - 6
      - With 0.35 um divider units and a small input pair, mismatch alone gives a sigma of vout near 20 mV, so 30 samples all pass the 36 mV window only rarely.
      - high
-     - The divider uses res_xhigh_po units with the 1.41 um body, 135.4 um long, as drawn in ``ldo_divider``. The input pair is sized for area as well as gm/ID, and the sizer refuses an estimate above 9 mV.
+     - The divider uses res_xhigh_po units with the 1.41 um body, 135.36 um long, as drawn in ``ldo_divider``. The input pair is sized for area as well as gm/ID, and the sizer refuses an estimate above 9 mV.
      - The vout_low_mc and vout_high_mc rows, and a sizer test of the divider estimate against a 100-seed ngspice run.
-     - the rows on the schematic (build:sizer, and ldo:spec:vout_low_mc and vout_high_mc until the block is extracted). The 60 samples of doc/block.md span 1.7878 to 1.8106 V.
+     - the test and the rows on the schematic (ldo:spec:vout_low_mc and vout_high_mc until the block is extracted). Test size-7.1 holds the sizer's 2.47 mV for the divider to 100 mismatch samples of the divider alone, which give 2.42 mV, and the sizer estimates 4.86 mV for the block. The 60 samples of doc/block.md span 1.7877 to 1.8106 V.
    * - 7
      - The first CI plan ran over the 60 minute limit on two cores.
      - high
@@ -103,8 +103,8 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
    * - 4
      - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
      - Each R_QFG is a res_xhigh_po resistor of about 6 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
-     - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s.
-     - the probe only (miss:review2_pseudo_resistor)
+     - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s. The sizer sizes each R_QFG in res_xhigh_po for the middle of the window, 905 um and 6.64 MOhm, which gives 5.68 to 5.73 us at tt, 27 C and 3.41 to 8.78 us over both res corners and both temperature ends with the coefficients applied by hand, and it refuses a time constant just outside 3 or 10 us at each of them (size-3.2 to size-3.9). The load_step bench measures the time constant.
+     - the probe and the sizer's window (miss:review2_pseudo_resistor until load_step measures it)
 
 Review of the changes
 ---------------------
@@ -129,12 +129,12 @@ Each finding was checked against the kit before the architecture changed. None o
      - The 0.35 um resistor body is 0.271 um wide in the kit model, so the planned R_QFG gives 12.6 us at the high res and cap corner, and ngspice drops the resistor's temperature coefficients at every corner.
      - The QFG time constant at tt, 27 C is held to 5.0 to 6.5 us, about 6 MOhm. The sizer applies the model card's coefficients by hand, and a characterisation run scales the resistors at -40 and 125 C.
      - Sizer tests of the window at both res corners and both temperature ends.
-     - in part: tests/size.test refuses a time constant just outside 3 and 10 us at each res corner and each temperature end (size-3.2 to size-3.9) and matches the hand coefficients with a plain ngspice resistor at -40 and 125 C (size-1.1); the sized R_QFG is not yet in the committed sizes (build:sizer, build:resistor_temperature)
+     - in part: tests/size.test refuses a time constant just outside 3 and 10 us at each res corner and each temperature end (size-3.2 to size-3.9) and matches the hand coefficients with a plain ngspice resistor at -40 and 125 C (size-1.1). The committed sizes hold the sizer's R_QFG, 5.68 to 5.73 us at tt, 27 C. The characterisation run with scaled lengths is not made (build:resistor_temperature)
    * - 3
      - Under a layout fault signoff probes only nets labelled in the top cell, so a bench that reads the pass gate or MO1's gate loses its run and the fault is never caught.
      - Every inner net that a bench reads is labelled on metal in the top cell.
      - The pass device W halved and C_D2 removed faults, which must fail their rows and not crash.
-     - the W halved fault on the schematic, caught by the dropout row at 1.7683 V, sf, 125 C (build:layout_top, build:fault_cd2_removed). The dc bench reads the pass gate and fb, which the top cell must label.
+     - the W halved fault on the schematic, caught by the dropout row at 1.7569 V, sf, 125 C (build:layout_top, build:fault_cd2_removed). The dc bench reads the pass gate and fb, which the top cell must label.
    * - 4
      - The CI estimate came to about 65 minutes, with 7.7 s of model loading in each of 310 runs.
      - Decks read the corner's model files as ``.include`` lines, each bench holds its analysis to a share, and doc/runtime.md records the seconds after each bench.

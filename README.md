@@ -2,7 +2,7 @@
 
 lic-ldo-sizer sizes output-capacitorless LDO regulators on SKY130 and carries one of them, a three-stage class AB LDO after "Three-Stage CMOS LDO with Optimized Power and Dynamic Performance for Portable Devices" (section 2), through layout and sign-off. The regulator takes 2.0 to 3.0 V on vin, gives 1.8 V on vout from a 1.2 V reference, and serves 0 to 20 mA into 0 to 100 pF with no external capacitor.
 
-The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, evaluates the design equations and the small-signal network of the reference paper, reads the sizes in design/ldo.sizes.tcl and writes the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. The whole block `ldo` is written as eight cells and held by the dc bench at schematic level over the corners and mismatch. Two of its cells are laid out, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. What is not yet built or met is listed in signoff/pending.
+The tool is a Tcl 8.6 package, `ldosizer`, run by `bin/ldo-sizer`. It builds gm/ID tables of both 5 V devices from ngspice sweeps, sweeps the pass device at its corners, evaluates the design equations and the small-signal network of the reference paper, and sizes the block from the targets and choices in design/ldo.tcl into design/ldo.sizes.tcl. The netlist writer turns those sizes into the SPICE netlists in cells/. Magic Tcl scripts in layout/ draw the cells from the same sizes. The whole block `ldo` is written as eight cells and held by the dc bench at schematic level over the corners and mismatch. Two of its cells are laid out, the pass device array `ldo_pass` and the feedback divider `ldo_divider`. What is not yet built or met is listed in signoff/pending.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Two commands do everything, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables in build/gmid/, writes the netlists to build/cells/ and draws the layouts into build/gds/ |
+| `make` | builds the gm/ID tables in build/gmid/, sizes the block into build/design/, writes the netlists to build/cells/ and draws the layouts into build/gds/ |
 | `make test` | runs the tcltest suite (tests/all.tcl), then `signoff run signoff/ldo.toml` |
 
 The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
@@ -41,7 +41,7 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
 | `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
-| `bin/ldo-sizer verify design/ldo.sizes.tcl` | the sizes, benches/dc.sp, the gm/ID tables | the dc bench at tt, 27 C, VIN 2.0 V beside a hand calculation of the quiescent current and vout, on standard output; its netlists and run in build/verify/ |
+| `bin/ldo-sizer verify design/ldo.sizes.tcl [--design DESIGN]` | the sizes, their design file, benches/dc.sp, benches/probes/tian_probe.sp, the gm/ID tables | at tt, 27 C, VIN 2.0 V, the dc bench beside a hand calculation of the quiescent current and vout, and the model's GBW and phase margin at six load conditions beside the probe's, on standard output; its netlists and runs in build/verify/ |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
 | `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
 
@@ -53,9 +53,9 @@ DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one
 |---|---|---|
 | benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled | iq_ua, gate_headroom_v, mo1_ua, mu1_ua, mu1r_ua, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v |
 
-The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider and reference currents are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
+The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider current, the reference current and the time constants of the quasi-floating gates are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
 
-The committed netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/cells/.
+The committed sizes design/ldo.sizes.tcl and netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/design/ and build/cells/, so the sizes must be what the sizer gives from the gm/ID tables.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # The block at transistor level
 
-`ldo` is the three-stage LDO of the architecture drawn with every device, capacitor and resistor it needs, and with all of its bias made inside. `bin/ldo-sizer netlist design/ldo.sizes.tcl` writes it as eight cells in cells/, each a subcircuit that will later be drawn as a layout cell of its own. The sizes are still chosen by hand from the gm/ID tables and recorded in design/ldo.sizes.tcl, with one line of basis for each group. Only `ldo_pass` and `ldo_divider` are laid out so far, so the block is signed off at schematic level.
+`ldo` is the three-stage LDO of the architecture drawn with every device, capacitor and resistor it needs, and with all of its bias made inside. `bin/ldo-sizer netlist design/ldo.sizes.tcl` writes it as eight cells in cells/, each a subcircuit that will later be drawn as a layout cell of its own. The sizes come from `bin/ldo-sizer size design/ldo.tcl`, which writes design/ldo.sizes.tcl (doc/design.md). Only `ldo_pass` and `ldo_divider` are laid out so far, so the block is signed off at schematic level.
 
 ## Ports
 
@@ -17,8 +17,8 @@
 | Cell | Ports | Contents |
 |---|---|---|
 | `ldo` | vin vout sense vref vss | the seven cells below |
-| `ldo_pass` | vout gate vin vss | MP, 150 fingers of 20/0.5 um |
-| `ldo_divider` | sense fb vss | three 200 kOhm res_xhigh_po units and two dummies |
+| `ldo_pass` | vout gate vin vss | MP, 144 fingers of 20/0.5 um |
+| `ldo_divider` | sense fb vss | three 199 kOhm res_xhigh_po units and two dummies |
 | `ldo_bias` | vin vss tail bn vbp vcn vn vnc vp | reference, start-up and replica biases |
 | `ldo_first` | vin vss vref fb tail vbp vbn v1 s5 s6 | class AB telescopic first stage and V_BN |
 | `ldo_second` | vin vss v1 gate vbp vbn vcn | cascode common-source stage with M13 on a quasi-floating gate |
@@ -31,7 +31,7 @@ The nets of `ldo` that the dc bench reads are gate (the pass gate) and fb.
 
 ### Bias
 
-A beta multiplier sets the reference current. MB1 (two nfet units of 1/4 um) and MB2 (sixteen units) are mirrored by the pfet pair MB3 and MB4, and R_B of 148 kOhm degenerates MB2. At tt, 27 C the reference carries 0.74 uA in each branch. Every bias current is a whole number of units of MB3 (2/4 um) or MB1 (1/4 um), because the kit's threshold depends on the width of a device, and a mirror of a 2 um to a 4 um device gave 1.65 where 2.0 was drawn.
+A beta multiplier sets the reference current. MB1 (two nfet units of 1/4 um) and MB2 (sixteen units) are mirrored by the pfet pair MB3 and MB4, and R_B of 148.8 kOhm degenerates MB2. At tt, 27 C the reference carries 0.73 uA in each branch, against the sizer's 0.66 uA from the nfet table. Every bias current is a whole number of units of MB3 (2/4 um) or MB1 (1/4 um), because the kit's threshold depends on the width of a device, and a mirror of a 2 um to a 4 um device gave 1.65 where 2.0 was drawn.
 
 The start-up is three 0.42/20 um pfets in series from vin to node st, with their gates on vss. While the reference is off, st is high and MS3 passes current from MB3's gate into MB1's. Once the reference runs, MS2, four units of MB1, pulls st low and MS3 turns off. A first version with the pull-up gate on vref left the reference in a state of a few nanoamps at 27 C and -40 C, where the supply ramp of the dc bench never started the block.
 
@@ -40,28 +40,28 @@ The start-up is three 0.42/20 um pfets in series from vin to node st, with their
 | tail (I_B of M11 and M12) | 2 pfet | MPT |
 | bn (V_BN current) | 1 pfet | MPBN |
 | vcn | 2 pfet into MCN | MCN, one unit of M13's 1/2 um |
-| vn | 1 pfet | MNR, one unit of MO1's 2/1 um, with R_N of 100 um between gate and drain |
-| vnc | 1 pfet | MCR, as MC, with R_C of 76 um, its source on vn |
-| vbp | 1 nfet sink | MBP, one unit of M5, below R_BP of 81 um from vin |
-| vp | 1 nfet sink | MUR, one unit of MU1, with R_P of 87 um between drain and gate |
+| vn | 1 pfet | MNR, one unit of MO1's 2/1 um, with R_N of 100.1 um between gate and drain |
+| vnc | 1 pfet | MCR, as MC, with R_C of 75.95 um, its source on vn |
+| vbp | 1 nfet sink | MBP, one unit of M5, below R_BP of 80.85 um from vin |
+| vp | 1 nfet sink | MUR, one unit of MU1, with R_P of 87.15 um between drain and gate |
 
 Each replica shifts its output toward cut-off by the drop of its resistor, which carries the replica's own current. V_N is MNR's drain, 0.27 V below its gate, and V_P is MUR's drain, 0.24 V above its gate. The clamp's gate V_NC sits one MCR gate-source voltage less 0.21 V above V_N, so MC stays off at rest and conducts once MO1's gate falls below V_N.
 
 ### First stage
 
-M11 and M12, with gates on vref and fb, share their source x and their drain tail. The tail current enters at tail, and M9, whose gate is tail, sinks whatever x must carry, so x sits one follower gate-source voltage below the larger of vref and fb. M1 and M2 are two follower units each and carry twice the tail current at balance. The cascodes M3, M4 (V_BN) and M5, M6 (V_BP) and the loads M7, M8 form the telescopic stage, with the diode on the vref side and the output v1 on the fb side, so that a rise of fb lowers v1. V_BN is made here, as MBN (one unit of M3) above R_BN of 81 um into x, so that M1 and M2 keep 0.22 V of drain-source voltage wherever x goes. The architecture's M10 and second I_B source are not needed in this arrangement.
+M11 and M12, with gates on vref and fb, share their source x and their drain tail. The tail current enters at tail, and M9, whose gate is tail, sinks whatever x must carry, so x sits one follower gate-source voltage below the larger of vref and fb. M1 and M2 are two follower units each and carry twice the tail current at balance. The cascodes M3, M4 (V_BN) and M5, M6 (V_BP) and the loads M7, M8 form the telescopic stage, with the diode on the vref side and the output v1 on the fb side, so that a rise of fb lowers v1. V_BN is made here, as MBN (one unit of M3) above R_BN of 80.85 um into x, so that M1 and M2 keep 0.22 V of drain-source voltage wherever x goes. The architecture's M10 and second I_B source are not needed in this arrangement.
 
 ### Second stage and compensation
 
-M16 (16/1 um) drives the pass gate from v1 through the cascode M14 (four units of M5). M13, eight units of MCN, sinks through the cascode M15 (two units of M3). Its gate returns to V_CN through a res_xhigh_po R_QFG of 813 um (6.0 MOhm) and follows v1 through C_A, one MIM unit of 0.81 pF.
+M16 (16/1 um) drives the pass gate from v1 through the cascode M14 (four units of M5). M13, eight units of MCN, sinks through the cascode M15 (two units of M3). Its gate returns to V_CN through a res_xhigh_po R_QFG of 904.75 um (6.64 MOhm) and follows v1 through C_A, one MIM unit of 0.81 pF.
 
-C_CB (5 units) runs from vout to s5, the source of M5. R_CC with C_CC (4 units) runs from the pass gate to s6, the source of M6. R_M with C_M (4 units) runs from v1 to the pass gate. R_CC and R_M are res_high_po, 30 and 58 um of the 0.35 um body, where the architecture names res_xhigh_po. The res_xhigh_po model's body resistance falls with the voltage across it and turns negative some hundred volts across a short resistor, and ngspice settled on such false solutions with R_CC at -28 kV during a supply ramp. A resistor that carries no dc current is where this happened, and res_high_po has no voltage term. Its model also applies its temperature coefficients, which ngspice drops for res_xhigh_po.
+C_CB (5 units) runs from vout to s5, the source of M5. R_CC with C_CC (4 units) runs from the pass gate to s6, the source of M6. R_M with C_M (4 units) runs from v1 to the pass gate. R_CC and R_M are res_high_po, 30.1 and 58.1 um of the 0.35 um body, where the architecture names res_xhigh_po. The res_xhigh_po model's body resistance falls with the voltage across it and turns negative some hundred volts across a short resistor, and ngspice settled on such false solutions with R_CC at -28 kV during a supply ramp. A resistor that carries no dc current is where this happened, and res_high_po has no voltage term. Its model also applies its temperature coefficients, which ngspice drops for res_xhigh_po.
 
 C_CB and C_CC keep the model's first cut. C_M is four units rather than one, and R_CC about 31 kOhm rather than 68 kOhm, because load pulses of 1% at 1 and 5 mA rang without decay at VIN = 3.0 V, fs and ss, -40 C. With the committed values, `tclsh benches/probes/load_pulses.tcl` pulses the load at eight corners, both supplies and 10 uA, 1, 5 and 20 mA, and all 64 pulses decay below 0.1 mV within 45 us. That probe and benches/probes/tian_probe.sp replace each res_xhigh_po by a linear resistor of its tt value (benches/probes/linear_resistors.spice), which keeps ngspice off the false solutions described below. The loop bench of the next issue tunes the compensation against the phase margin row.
 
 ### Transient enhancement
 
-MO1 is ten units of 2/1 um from vout to vss, its gate og held at V_N through its own 813 um R_QFG and coupled to the pass gate by C_D1 (one unit). MC, 4/1 um from vin to og with its gate on V_NC, is the clamp. MU1 and MU1R are eight units of 1.5/2 um each (12/2 um), with gates held at V_P through their own R_QFG and coupled by C_D2 to vout and to vss. MU1R's current, mirrored 1:1 by MR1 and MR2, is taken from MU1's at the input of MU2, which drives MU3 at 1:2.
+MO1 is ten units of 2/1 um from vout to vss, its gate og held at V_N through its own 905.45 um R_QFG and coupled to the pass gate by C_D1 (one unit). MC, 4/1 um from vin to og with its gate on V_NC, is the clamp. MU1 and MU1R are eight units of 1.5/2 um each (12/2 um), with gates held at V_P through their own R_QFG and coupled by C_D2 to vout and to vss. MU1R's current, mirrored 1:1 by MR1 and MR2, is taken from MU1's at the input of MU2, which drives MU3 at 1:2.
 
 ## The dc bench
 

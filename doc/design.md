@@ -1,12 +1,14 @@
 # Design files
 
-design/ldo.tcl holds the design targets and the designer's choices of the block. `bin/ldo-sizer size design/ldo.tcl` reads it, carries out the architecture's design procedure and writes a sizes file in the form of design/ldo.sizes.tcl. Both files are data only and are never evaluated. Values are in SI units, except widths and lengths, which are in um.
+design/ldo.tcl holds the design targets and the designer's choices of the block. `bin/ldo-sizer size design/ldo.tcl` reads it, carries out the architecture's design procedure and writes design/ldo.sizes.tcl, from which the netlist writer and the layout scripts take every size. Both files are data only and are never evaluated. Values are in SI units, except widths and lengths, which are in um.
 
-The committed design/ldo.sizes.tcl is still the hand-written file that signoff holds to the dc rows. The sizer's output differs from it in the pass device (144 fingers, in two rows, against 150), in R_B (20.3 against 20 um) and in each R_QFG (905 against 813 um). Until that output has been signed off, the sizer writes to a file named by `--out`, and signoff's `rebuilt` check does not yet hold the sizes file.
+design/ldo.sizes.tcl is generated and says so in its first line. `make` writes a second copy to build/design/ldo.sizes.tcl from the gm/ID tables of the machine, and signoff's `rebuilt` check holds the committed file to it, so a change of target or choice is one run of the sizer.
 
 ## Running
 
-`bin/ldo-sizer size DESIGN [--out SIZES]` prints one line for each decision with its basis and then writes SIZES, by default the design file's name with `.sizes.tcl`. It reads the gm/ID tables of build/gmid/ (`make gmid`) and runs its ngspice decks in build/sizer/. A missing table or key, a garbled file or a refused target stops the run before anything is written, and the old sizes file stays as it was. Each refusal names the target that it breaks.
+`bin/ldo-sizer size DESIGN [--out SIZES]` prints one line for each decision with its basis and then writes SIZES, by default the design file's name with `.sizes.tcl`. It reads the gm/ID tables of build/gmid/ (`make gmid`) and runs its ngspice decks in build/sizer/. A missing table or key, a garbled file or a refused target stops the run before anything is written, and the old sizes file stays as it was. Each refusal names the target that it breaks. The sizer takes about 5 s.
+
+`bin/ldo-sizer verify design/ldo.sizes.tcl` checks the sizes by simulation at tt, 27 C, VIN = 2.0 V. It runs the sizer again on design/ldo.tcl and refuses a sizes file that differs from what the sizer writes, so that the model's figures belong to the simulated netlist. It then prints the dc bench beside the hand calculation of the quiescent current and vout, and the model's GBW and phase margin at the six load conditions beside benches/probes/tian_probe.sp.
 
 ## Targets
 
@@ -27,7 +29,7 @@ The committed design/ldo.sizes.tcl is still the hand-written file that signoff h
 
 | Step | Keys | What the sizer does |
 |---|---|---|
-| passives | mim.side | runs gmid/passives.sp at tt, ll and hh for the value per um and the heads of each resistor body, the MIM unit and the end capacitance of res_xhigh_po |
+| passives | mim.side | runs gmid/passives.sp at tt, ll and hh for the value per um and the heads of each resistor body, the MIM unit and the end capacitance of res_xhigh_po, and at tt, -40 and 125 C for res_high_po |
 | 2, divider | divider.body, current, units, dummies, sigma | unit length in whole squares for the current at 27 C, the current at each temperature with the temperature coefficient applied by hand, and sigma(vout) from the resistor's Pelgrom coefficient, refused above divider.sigma |
 | 1, pass device | pass.* | sweeps one finger at the drive corners (gmid/pass_finger.sp) and rounds the count up to whole rows with the margin; at the leakage corners finds the gate voltage for the divider current at the hottest temperature, and refuses a pass.gate_headroom looser than that |
 | reference | reference.* | MB1 units from the current density, MB2 as ratio times MB1, and R_B from VGS(MB1) - VGS(MB2) in the nfet table with MB2's body effect |
@@ -35,25 +37,50 @@ The committed design/ldo.sizes.tcl is still the hand-written file that signoff h
 | 3, first stage | first.* | M1 and M2 by gm/ID, M9 and the cascodes by current density, and the shortest load length of the list whose offset referred to vout stays within first.offset_sigma |
 | 4, second stage | second.* | M13 in units of the V_CN diode, M16 and the cascodes by current density, and a check that M16 and M14 saturate within the pass gate top |
 | 6, quasi-floating gates | qfg.* | each R_QFG in whole squares for the time constant at the geometric middle of the window, judged at tt, both res corners, -40 and 125 C and both combinations, with the coupled fraction |
-| 5, compensation | compensation.* | C_CB in whole MIM units for compensation.gbw, and the model's margins and p2/z2 with the design file's R_CC, C_CC, R_M and C_M |
+| 5 and 7, compensation | compensation.* | C_CB in whole MIM units for compensation.gbw; R_CC and R_M of the design file rounded to whole squares of res_high_po; the model evaluated with the rounded values, its margins and p2/z2 printed, and the R_CC that the p2/z2 window needs |
 | 8, mismatch | targets.sigma_vout | the divider and the first stage's offset together, refused above the target |
+| 9, simulation | | `bin/ldo-sizer verify`, as above |
 
-The start-up devices and the transient enhancement devices are taken from the design file as they stand. Step 5 chooses only C_CB so far. R_CC, C_CC, R_M and C_M remain the values that the load-pulse probe left settled (doc/block.md), because the model's least margin with them, 31.1 degrees at IL = 1 mA and C_L = 0, disagrees with benches/probes/tian_probe.sp, which gave 96 to 112 degrees at 1 and 20 mA. Step 9 is `bin/ldo-sizer verify`.
+The start-up devices and the transient enhancement devices are taken from the design file as they stand.
+
+## Compensation
+
+Step 5 chooses C_CB only. R_CC, C_CC, R_M and C_M are the design file's, the values that the load-pulse probe left settled without a load capacitor (doc/block.md), until the loop bench with its ring-down check tunes them. The sizer refuses a compensation in which the model finds a right-half-plane natural frequency. It prints a least margin below targets.phase_margin without refusing, because the model's least margin, 30.9 degrees at IL = 1 mA and C_L = 0, comes from a second unity crossing near 77 MHz, and the probe reads only the first.
+
+The p2/z2 window of the architecture needs R_CC of at least 1.92 MOhm, four times 1/gm6 + C3/(C_CB Gm3) at IL = 0 and C_L = 100 pF, where Gm3 is that of the divider current. The design file's 30.9 kOhm gives p2/z2 of 0.06 there and 0.25 at the other conditions. An R_CC that large leaves the path through C_CC and M6 without effect above a few kilohertz, and that path is what damps the inner loop of the second stage and the current buffers. The model's network passes the current of C_CB straight into v1 and has no pole at the mirror node of M7 and M8, so it cannot yet judge that loop, and the choice stays with the bench.
 
 ## Resistor temperature coefficient
 
-ngspice drops the tc1 and tc2 of res_xhigh_po, so the simulated corners show the divider and reference currents of 27 C at every temperature. The sizer applies the model card's coefficients by hand (body tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, head tc1 = -4.3e-4 and tc2 = -1.3e-5, tnom = 25 C) to the divider current, the reference current and the time constants. The body factor is 1.172 at -40 C and 0.780 at 125 C at the tt sheet of 2000 ohm, the same as a plain ngspice resistor with those coefficients (tests/size.test). res_high_po, used for R_CC and R_M, keeps its coefficients in ngspice.
+ngspice drops the tc1 and tc2 of res_xhigh_po, so the simulated corners show the divider and reference currents of 27 C at every temperature. The sizer applies the model card's coefficients by hand (body tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, head tc1 = -4.3e-4 and tc2 = -1.3e-5, tnom = 25 C) to the divider current, the reference current and the time constants. The body factor is 1.172 at -40 C and 0.780 at 125 C at the tt sheet of 2000 ohm, the same as a plain ngspice resistor with those coefficients (test size-1.1). res_high_po, used for R_CC and R_M, keeps its coefficients in ngspice, and the sizer reads R_CC at -40 and 125 C from the passives run there (test size-9.1).
 
 ## Results of the committed design file
 
-From `bin/ldo-sizer size design/ldo.tcl --out build/sizer/ldo.sizes.tcl` on the tables of this machine.
+From `bin/ldo-sizer size design/ldo.tcl`, which wrote the committed design/ldo.sizes.tcl.
 
 | Figure | Value |
 |---|---|
-| pass device | 144 fingers of 20/0.5 um, 175.6 uA per finger at sf, 125 C |
+| pass device | 144 fingers of 20/0.5 um in two rows, 175.6 uA per finger at sf, 125 C, VSG 1.7 V, VSD 0.2 V |
 | pass gate top | vin - 0.333 V at fs, 125 C, VSD 1.2 V, for 3.85 uA |
-| divider current | 2.56 uA at -40 C, 3.02 uA at 27 C, 3.85 uA at 125 C |
-| reference current | 0.66 uA by the table, 148.8 kOhm of R_B |
-| R_QFG time constants | 5.68 to 5.73 us at tt, 27 C, 3.41 to 8.78 us over all points |
+| divider | three units of 1.41 by 135.36 um, 2.56 uA at -40 C, 3.02 uA at 27 C, 3.85 uA at 125 C |
+| reference current | 0.66 uA by the table, R_B of 20.3 um (148.8 kOhm) |
+| R_QFG | 904.75 um for M13 and 905.45 um for MO1 and MU1, 6.64 MOhm, 5.68 to 5.73 us at tt, 27 C and 3.41 to 8.78 us over all points |
 | C_CB | 5 units, GBW = Gm1/C_CB of 411 kHz |
+| R_CC, C_CC, R_M, C_M | 30.1 um (30.9 kOhm), 4 units, 58.1 um (58.8 kOhm), 4 units |
+| model margin | least 30.9 degrees at IL = 1 mA, C_L = 0, and 41.0 degrees at IL = 0, C_L = 100 pF, the first crossing there |
 | sigma(vout) | 4.86 mV, 2.47 mV from the divider and 4.19 mV from the first stage |
+
+The divider's estimate of 2.47 mV lies within 20% of 100 mismatch samples of the divider alone, which give 2.42 mV (test size-7.1, tests/cases/divider_mismatch.sp).
+
+`bin/ldo-sizer verify design/ldo.sizes.tcl` on the same sizes gave these figures at tt, 27 C, VIN = 2.0 V.
+
+| Figure | Model or hand | Simulated |
+|---|---|---|
+| quiescent current | 13.68 uA | 15.14 uA |
+| vout at IL = 0 | 1.8 V | 1.7995 V |
+| GBW and margin at IL = 0, C_L = 0 | 280.5 kHz, 113.8 degrees | 291.9 kHz, 99.9 degrees |
+| at IL = 0, C_L = 100 pF | 126.1 kHz, 41.0 degrees | 132.2 kHz, 36.1 degrees |
+| at IL = 1 mA, C_L = 0 | 316 kHz, 125.5 degrees | 314 kHz, 112.7 degrees |
+| at IL = 1 mA, C_L = 100 pF | 317.7 kHz, 124.5 degrees | 314.5 kHz, 111.6 degrees |
+| at IL = 20 mA, C_L = 0 and 100 pF | 84.3 kHz, 98.7 degrees | 91.8 kHz, 96.0 and 95.9 degrees |
+
+The model's margins here are those of the first unity crossing, which is the one the probe reads. The probe runs with res_xhigh_po made linear (benches/probes/linear_resistors.spice).

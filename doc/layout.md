@@ -4,7 +4,7 @@ The cells are drawn by Magic Tcl scripts in layout/ from design/ldo.sizes.tcl. `
 
 ## ldo_pass
 
-The pass device MP is a sky130_fd_pr__pfet_g5v0d10v5 of 150 fingers, each 20 um wide and 0.5 um long, 3.0 mm in all. The fingers stand in two rows of 75 with shared source and drain strips, which gives an array of 60 by 42 um and a cell of 68.4 by 47.8 um. One row would be 119 by 20 um and three rows 40 by 64 um. The second row is mirrored, so the drain halves of both rows meet under one vout strap in the middle of the array and the source halves lie under two vin straps at the outer edges.
+The pass device MP is a sky130_fd_pr__pfet_g5v0d10v5 of 144 fingers, each 20 um wide and 0.5 um long, 2.88 mm in all. The fingers stand in two rows of 72 with shared source and drain strips, which gives an array of 58 by 42 um and a cell of 66.0 by 47.8 um. One row would be 115 by 20 um and three rows 38 by 64 um. The second row is mirrored, so the drain halves of both rows meet under one vout strap in the middle of the array and the source halves lie under two vin straps at the outer edges.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -33,7 +33,7 @@ The metal5 layer above each strap carries 1.5 times the metal4 figure again.
 
 ## ldo_divider
 
-The feedback divider is three sky130_fd_pr__res_xhigh_po units with the 1.41 um body, each 135.4 um long and 200 kOhm at tt, 27 C. R_F1 is one unit from sense to fb and R_F2 is two units in series from fb to vss. The units stand side by side on a 1.89 um pitch in one row, with R_F1 between the two halves of R_F2 and a dummy at each end whose ends and body are on vss. A p-tap ring on vss surrounds the row. The cell is 10.5 by 145.5 um.
+The feedback divider is three sky130_fd_pr__res_xhigh_po units with the 1.41 um body, each 135.36 um long and 199 kOhm at tt, 27 C. R_F1 is one unit from sense to fb and R_F2 is two units in series from fb to vss. The units stand side by side on a 1.89 um pitch in one row, with R_F1 between the two halves of R_F2 and a dummy at each end whose ends and body are on vss. A p-tap ring on vss surrounds the row. The cell is 10.5 by 145.5 um.
 
 | Port | Layer | Net |
 |---|---|---|
