@@ -179,4 +179,8 @@ test size-9.1 {res_high_po from the passives run at 125 and -40 C follows its mo
     set result
 } -result {1 1}
 
+test size-10.1 {a coupled fraction just above MO1's 0.957 refuses the run and names MO1} -body {
+    refusal {ldosizer::size::run [design_with {qfg.coupled_fraction 0.958}] [file join $work fraction]}
+} -match glob -result {target qfg.coupled_fraction: MO1 couples 0.957 of an edge, below 0.958}
+
 cleanupTests
