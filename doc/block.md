@@ -83,22 +83,22 @@ The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, 
 
 ## Results
 
-These come from `signoff run signoff/ldo.toml` on the netlists of commit 7d24a37, at the 17 corners of the lock with VIN = 2.0 and 3.0 V, and 30 mismatch samples at tt, 27 C for each supply. The simulator does not apply the res_xhigh_po temperature coefficients, so the divider and reference currents are those of 27 C at every temperature.
+These come from `signoff run signoff/ldo.toml` in .ci/run on a fresh clone of commit 4f9eb66, whose netlists are written from the sizer's sizes, at the 17 corners of the lock with VIN = 2.0 and 3.0 V, and 30 mismatch samples at tt, 27 C for each supply. The simulator does not apply the res_xhigh_po temperature coefficients, so the divider and reference currents are those of 27 C at every temperature.
 
 | Row | Limit | Least margin | Where |
 |---|---|---|---|
-| iq | at most 30 uA | 21.95 uA | ss, 125 C, VIN 3.0 V |
-| vout_dropout | at least 1.78 V | 1.7979 V | sf, 125 C |
-| vout_low | at least 1.764 V | 1.7979 V | sf, 125 C, VIN 2.0 V |
+| iq | at most 30 uA | 21.55 uA | ss, 125 C, VIN 3.0 V |
+| vout_dropout | at least 1.78 V | 1.7980 V | sf, 125 C |
+| vout_low | at least 1.764 V | 1.7980 V | sf, 125 C, VIN 2.0 V |
 | vout_high | at most 1.836 V | 1.7996 V | ss, -40 C, VIN 3.0 V |
-| vout_low_mc | at least 1.764 V | 1.7878 V | sample 11, VIN 2.0 V |
+| vout_low_mc | at least 1.764 V | 1.7877 V | sample 11, VIN 2.0 V |
 | vout_high_mc | at most 1.836 V | 1.8106 V | sample 3, VIN 3.0 V |
-| load_regulation | at most 0.1 mV/mA | 0.0005 mV/mA | fs, 27 C, VIN 3.0 V |
-| line_regulation (stretch) | at most 1 mV/V | 1.50 mV/V, missed | sf, 125 C |
+| load_regulation | at most 0.1 mV/mA | 0.0007 mV/mA | fs, 125 C, VIN 3.0 V |
+| line_regulation (stretch) | at most 1 mV/V | 1.38 mV/V, missed | sf, 125 C |
 
-Two of the 94 runs repeated their transient after a false solution. The gate headroom at rest runs from 0.317 V (fs, 125 C, VIN 3.0 V) to 0.979 V (sf, -40 C, VIN 2.0 V). MO1 rests at 0.068 to 0.111 uA, highest at ff, 125 C and 0.105 uA at sf, 125 C, and MU1 at 0.048 to 0.073 uA, 0.056 uA at fs, 125 C, VIN 2.0 V. MU1R follows MU1 within 2%. Together the three stay under 0.25 uA at every corner, against the budget's 1.5 uA for the transient enhancement devices.
+Three of the 94 runs repeated their transient after a false solution. In the signoff run of the same netlists made before that commit, the gate headroom at rest ran from 0.320 V (fs, 125 C, VIN 3.0 V) to 0.980 V (sf, -40 C, VIN 2.0 V). MO1 rested at 0.077 to 0.125 uA over the corners, highest at ff, 125 C and 0.119 uA at sf, 125 C, VIN 2.0 V, and MU1 at 0.052 to 0.076 uA. MU1R followed MU1 within 2%. Together the three stay under 0.3 uA at every corner, against the budget's 1.5 uA for the transient enhancement devices.
 
-With the pass device halved to 75 fingers (tests/faults/pass_w_halved.patch), vout at 20 mA falls to 1.7683 V at sf, 125 C and below 1.78 V at one other corner, and signoff catches the fault on the dropout row.
+With the pass device halved to 72 fingers (tests/faults/pass_w_halved.patch), vout at 20 mA falls to 1.7569 V at sf, 125 C and below 1.78 V at one other corner, and signoff catches the fault on the dropout row.
 
 ## Not covered
 

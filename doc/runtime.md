@@ -106,3 +106,24 @@ These figures were measured on the netlists of commit 7d24a37.
 One dc run is a transient of 502 us with a step of at most 100 ns. `bin/ldo-sizer verify design/ldo.sizes.tcl`, which runs it once through the includes at tt, 27 C, took 4.4 s on an idle machine. The same deck by hand, `ngspice -b benches/dc.sp`, took 6.9 s, most of it reading the models through `.lib`. A run that reaches a false solution repeats its transient, which happened in 2 of the 94 runs. The architecture's share for a dc run was 1.5 s of analysis for an op and two dc sweeps, which the transient replaces (doc/block.md, "The dc bench").
 
 .ci/run on commit 467d431 ran from a fresh clone with an empty HOME under `taskset -c 0,1` in 5 min 25 s, with 164 tests and SIGNOFF OPEN.
+
+## The sizer
+
+These figures were measured on commit 4f9eb66 on an otherwise busy eight-core machine, each command pinned to two cores.
+
+| Command | Runs | Wall time |
+|---|---|---|
+| `bin/ldo-sizer size design/ldo.tcl` | 5 passives runs, the pass device sweep, one small-signal run of the pass device, 9 loop sweeps and 18 right-half-plane counts of the model | 6.4 s |
+| `bin/ldo-sizer verify design/ldo.sizes.tcl` | the sizer again, one dc run, 6 Tian probe runs | 11.4 s |
+
+`make` runs the sizer once for the rebuilt copy of the sizes, and the suite runs it, whole or up to a refusal, six more times.
+
+.ci/run on commit 4f9eb66 ran from a fresh clone with an empty HOME under `taskset -c 0,1` in 4 min 31 s, with 196 tests and SIGNOFF OPEN.
+
+| Check | Seconds in report.json |
+|---|---|
+| spec | 160.9 |
+| faults | 50.7 |
+| drc | 18.8 |
+| lvs | 8.4 |
+| pex | 39.6 |
