@@ -58,26 +58,60 @@ test verify-2.3 {a sizes file with a garbled size fails before any run} -body {
 } -result {1 1}
 
 set model_rows {
-    {current 0 capacitance 0 gbw 280e3 first 113.8 least 113.8}
-    {current 0 capacitance 1e-10 gbw 126e3 first 41.0 least 41.0}
+    {current 0 capacitance 0 gbw 280e3 pm 113.8}
+    {current 0 capacitance 1e-10 gbw 126e3 pm 41.0}
 }
 set probe_rows {
     {current 0 capacitance 0 gbw 292e3 pm 99.9}
     {current 0 capacitance 1e-10 gbw 132e3 pm 36.1}
 }
 
+# the one row of rows at a load condition
+proc at {rows current capacitance} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row current] == $current && [dict get $row capacitance] == $capacitance} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] rows at IL $current A, C_L $capacitance F"
+    }
+    return $found
+}
+
+# benches/loop.sp and benches/loop_inductor.sp on the committed sizes, run
+# once for the tests that read them; a failed run fails each of them
+proc loop_runs {} {
+    global loop_runs sizes root work
+    if {![info exists loop_runs]} {
+        cd $root
+        set status [catch {ldosizer::verify::loops $sizes design/ldo.sizes.tcl [file join $work loops]} result]
+        set loop_runs [list $status $result]
+    }
+    lassign $loop_runs status result
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
 test verify-3.1 {the margin table sets the model and the probe side by side at each condition} -body {
-    set table [ldosizer::verify::margins $model_rows $probe_rows]
-    list [regexp {\n0\s+0\s+280\s+292\s+113.8\s+99.9\s+113.8} $table] [regexp {\n0\s+100\s+126\s+132\s+41.0\s+36.1\s+41.0} $table]
-} -result {1 1}
+    set table [ldosizer::verify::table title [ldosizer::verify::compare probe $probe_rows model $model_rows]]
+    list [regexp {\n0\s+0\s+280.0\s+292.0\s+-4.1\s+113.8\s+99.9\s+\+13.9\s+miss\n} $table] \
+        [regexp {\n0\s+100\s+126.0\s+132.0\s+-4.5\s+41.0\s+36.1\s+\+4.9\s+met\n} $table] \
+        [regexp {\nnot met:\n  IL 0 mA, C_L 0 pF: the model's margin is 13.9 degrees above the probe's$} $table]
+} -result {1 1 1}
 
-test verify-3.2 {a condition missing from the probe fails} -body {
-    ldosizer::verify::margins $model_rows [lrange $probe_rows 0 0]
-} -returnCodes error -result {the model has 2 load conditions and the probe 1}
+test verify-3.2 {a condition missing from the model fails} -body {
+    set comparison [ldosizer::verify::compare probe $probe_rows model [lrange $model_rows 0 0]]
+    list [dict get $comparison met] [lindex [dict get $comparison misses] end]
+} -result {0 {IL 0 mA, C_L 100 pF: missing from the model}}
 
-test verify-3.3 {conditions in another order fail} -body {
-    ldosizer::verify::margins $model_rows [lreverse $probe_rows]
-} -returnCodes error -result {the model and the probe list their load conditions in different orders}
+test verify-3.3 {a condition missing from the probe fails} -body {
+    set comparison [ldosizer::verify::compare probe [lrange $probe_rows 1 1] model $model_rows]
+    list [dict get $comparison met] [dict get $comparison missed] [string match "*missing from the probe*" [ldosizer::verify::table title $comparison]]
+} -result {0 {{IL 0 mA, C_L 0 pF}} 1}
 
 test verify-3.4 {the design file is the sizes file's name without .sizes} -body {
     list [ldosizer::verify::design_of design/ldo.sizes.tcl] [catch {ldosizer::verify::design_of build/other.tcl}]
@@ -89,16 +123,147 @@ test verify-3.5 {a sizes file that the sizer would not write from its design fil
 } -returnCodes error -match glob -result {*changed.sizes.tcl is not what bin/ldo-sizer size writes from *design/ldo.tcl*}
 
 # The hardest condition of the model, IL = 0 and C_L = 100 pF, against the
-# probe on the committed cells: a factor of 2 in GBW or a sign slip in the
-# phase would fall far outside.
-test verify-3.6 {the model's GBW and first margin at IL 0, C_L 100 pF lie within 30% and 10 degrees of the probe} -body {
+# loop bench's probe on the committed sizes. The model's GBW halved or its
+# phase with the wrong sign must fall outside the bounds.
+test verify-3.6 {the model's GBW and least margin at IL 0, C_L 100 pF meet the loop bench's probe} -body {
     cd $root
-    set rows [lrange [ldosizer::verify::model [file join $root design ldo.sizes.tcl] [file join $root design ldo.tcl] [file join $work sizer]] 1 1]
-    set probed [ldosizer::verify::probe $sizes design/ldo.sizes.tcl $rows [file join $work probe]]
-    set model [lindex $rows 0]
-    set measured [lindex $probed 0]
-    list [expr {[dict get $model capacitance] * 1e12}] [expr {abs([dict get $model gbw] / [dict get $measured gbw] - 1) < 0.3}] \
-        [expr {abs([dict get $model first] - [dict get $measured pm]) < 10}]
-} -result {100.0 1 1}
+    set rows [dict get [ldosizer::verify::model [file join $root design ldo.sizes.tcl] [file join $root design ldo.tcl] [file join $work sizer]] rows]
+    set model [at $rows 0 1e-10]
+    set probe [at [dict get [loop_runs] probe] 0 1e-10]
+    set row [lindex $model 0]
+    set halved [list [dict replace $row gbw [expr {[dict get $row gbw] / 2}]]]
+    set slipped [list [dict replace $row pm [expr {360 - [dict get $row pm]}]]]
+    set comparison [ldosizer::verify::compare probe $probe model $model]
+    list [dict get $comparison met] [dict get $comparison misses] \
+        [dict get [ldosizer::verify::compare probe $probe model $halved] met] \
+        [dict get [ldosizer::verify::compare probe $probe model $slipped] met]
+} -result {1 {} 0 0}
+
+test verify-3.7 {the loop bench's probe meets the inductor break at IL 20 mA, C_L 100 pF} -body {
+    set runs [loop_runs]
+    set comparison [ldosizer::verify::compare inductor [at [dict get $runs inductor] 0.02 1e-10] \
+        probe [at [dict get $runs probe] 0.02 1e-10]]
+    list [dict get $comparison met] [dict get $comparison misses]
+} -result {1 {}}
+
+test verify-3.8 {a false operating point in the inductor break fails the run} -body {
+    cd $root
+    ldosizer::ngspice::run [file join $root benches loop_inductor.sp] [file join $work inductor_low] \
+        -corner tt -params {vdd 1.0} -figures {pm_deg gbw_khz}
+} -returnCodes error -match glob -result {*loop_inductor.sp: figure pm_deg does not parse as a number: 'unmeasured'}
+
+# One condition, the probe at 100 kHz and 50 degrees, against a model that
+# differs by the given fraction of GBW and degrees of margin.
+proc bounded {gbw_fraction pm_degrees} {
+    set probe {{current 0 capacitance 1e-10 gbw 100e3 pm 50.0}}
+    set model [list [dict create current 0 capacitance 1e-10 \
+        gbw [expr {100e3 * (1 + $gbw_fraction)}] pm [expr {50.0 + $pm_degrees}]]]
+    set comparison [ldosizer::verify::compare probe $probe model $model]
+    list [dict get $comparison met] [dict get $comparison misses]
+}
+
+test verify-4.1 {a model GBW 29.9 percent above the probe's is met} -body {
+    bounded 0.299 0
+} -result {1 {}}
+
+test verify-4.2 {a model GBW 30.1 percent above the probe's misses} -body {
+    bounded 0.301 0
+} -result {0 {{IL 0 mA, C_L 100 pF: the model's GBW is 30.1% above the probe's}}}
+
+test verify-4.3 {a model GBW 29.9 percent below the probe's is met} -body {
+    bounded -0.299 0
+} -result {1 {}}
+
+test verify-4.4 {a model GBW 30.1 percent below the probe's misses} -body {
+    bounded -0.301 0
+} -result {0 {{IL 0 mA, C_L 100 pF: the model's GBW is 30.1% below the probe's}}}
+
+test verify-4.5 {a model margin 9.9 degrees above the probe's is met} -body {
+    bounded 0 9.9
+} -result {1 {}}
+
+test verify-4.6 {a model margin 10.1 degrees above the probe's misses} -body {
+    bounded 0 10.1
+} -result {0 {{IL 0 mA, C_L 100 pF: the model's margin is 10.1 degrees above the probe's}}}
+
+test verify-4.7 {a model margin 9.9 degrees below the probe's is met} -body {
+    bounded 0 -9.9
+} -result {1 {}}
+
+test verify-4.8 {a model margin 10.1 degrees below the probe's misses} -body {
+    bounded 0 -10.1
+} -result {0 {{IL 0 mA, C_L 100 pF: the model's margin is 10.1 degrees below the probe's}}}
+
+test verify-4.9 {a miss in GBW and in margin at one condition are both named} -body {
+    bounded -0.5 -20
+} -result {0 {{IL 0 mA, C_L 100 pF: the model's GBW is 50.0% below the probe's} {IL 0 mA, C_L 100 pF: the model's margin is 20.0 degrees below the probe's}}}
+
+test verify-4.10 {a probe without a unity crossing misses} -body {
+    set comparison [ldosizer::verify::compare probe {{current 0 capacitance 0 gbw 0 pm 0}} model [lrange $model_rows 0 0]]
+    list [dict get $comparison met] [dict get $comparison misses]
+} -result {0 {{IL 0 mA, C_L 0 pF: no unity crossing in the probe}}}
+
+test verify-4.11 {a GBW that is not a number is refused} -body {
+    ldosizer::verify::compare probe $probe_rows model {{current 0 capacitance 0 gbw fast pm 113.8}}
+} -returnCodes error -result {a row of the model has a gbw that is not a finite number: 'fast'}
+
+test verify-4.12 {a margin that is not finite is refused} -body {
+    ldosizer::verify::compare probe {{current 0 capacitance 0 gbw 292e3 pm NaN}} model [lrange $model_rows 0 0]
+} -returnCodes error -result {a row of the probe has a pm that is not a finite number: 'NaN'}
+
+test verify-4.13 {a row without a margin is refused} -body {
+    ldosizer::verify::compare probe $probe_rows model {{current 0 capacitance 0 gbw 280e3}}
+} -returnCodes error -result {a row of the model has no pm: 'current 0 capacitance 0 gbw 280e3'}
+
+test verify-4.14 {a condition listed twice is refused} -body {
+    ldosizer::verify::compare probe [concat $probe_rows [lrange $probe_rows 0 0]] model $model_rows
+} -returnCodes error -result {the probe lists IL 0 mA, C_L 0 pF twice}
+
+test verify-4.15 {two empty sides are refused} -body {
+    ldosizer::verify::compare probe {} model {}
+} -returnCodes error -result {neither the probe nor the model has a load condition}
+
+test verify-4.16 {the loop bench's conditions are read from its lists of loads and capacitances} -body {
+    ldosizer::verify::deck_conditions [file join $root benches loop.sp]
+} -result {{0 0} {0.001 0} {0.02 0} {0 1e-10} {0.001 1e-10} {0.02 1e-10}}
+
+test verify-4.17 {the inductor break lists the loop bench's conditions} -body {
+    expr {[ldosizer::verify::deck_conditions [file join $root benches loop_inductor.sp]]
+        eq [ldosizer::verify::deck_conditions [file join $root benches loop.sp]]}
+} -result 1
+
+test verify-4.18 {a garbled load in a loop deck is refused} -body {
+    ldosizer::verify::deck_conditions [file join $root tests cases verify_loop_garbled.sp]
+} -returnCodes error -result {'1x' is not a number}
+
+test verify-4.19 {a deck without a list of loads is refused} -body {
+    ldosizer::verify::deck_conditions [file join $root benches probes error_amplifier.sp]
+} -returnCodes error -match glob -result {*error_amplifier.sp has no single line 'set loads = ( ... )' to read its load conditions from}
+
+test verify-4.20 {a bench that printed fewer values than it has conditions is refused} -body {
+    ldosizer::verify::bench_rows [file join $root benches loop.sp] \
+        {gbw_khz {292 315 92 132 315} probe_pm_deg {99 112 96 36 111 96}} gbw_khz probe_pm_deg
+} -returnCodes error -result {loop.sp printed 5 values of gbw_khz for its 6 load conditions}
+
+test verify-4.21 {bench figures become rows in hertz at the deck's conditions} -body {
+    set rows [ldosizer::verify::bench_rows [file join $root benches loop.sp] \
+        {gbw_khz {292 315 92 132 315 92} probe_pm_deg {99 112 96 36 111 96}} gbw_khz probe_pm_deg]
+    lindex $rows 3
+} -result {current 0 capacitance 1e-10 gbw 132000.0 pm 36}
+
+test verify-5.1 {a figure allowed to be unmeasured comes back as the word, and others still fail} -body {
+    cd $root
+    set figures [ldosizer::ngspice::run [file join $root benches loop_inductor.sp] [file join $work inductor_unmeasured] \
+        -corner tt -params {vdd 1.0} -figures {pm_deg} -unmeasured {pm_deg}]
+    list [lsort -unique [dict get $figures pm_deg]] [catch {ldosizer::ngspice::run [file join $root benches loop_inductor.sp] \
+        [file join $work inductor_unmeasured_strict] -corner tt -params {vdd 1.0} -figures {pm_deg} -unmeasured {gbw_khz}}]
+} -result {unmeasured 1}
+
+test verify-5.2 {an unmeasured condition on either side is a miss that names it} -body {
+    set measured {{current 1e-3 capacitance 1e-10 gbw 300e3 pm 60.0}}
+    set unmeasured {{current 1e-3 capacitance 1e-10 gbw unmeasured pm unmeasured}}
+    list [dict get [ldosizer::verify::compare probe $unmeasured model $measured] misses] \
+        [dict get [ldosizer::verify::compare probe $measured model $unmeasured] misses]
+} -result {{{IL 1 mA, C_L 100 pF: no valid operating point in the probe}} {{IL 1 mA, C_L 100 pF: no valid operating point in the model}}}
 
 cleanupTests

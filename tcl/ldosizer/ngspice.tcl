@@ -166,7 +166,8 @@ proc ldosizer::ngspice::prepare {deck args} {
 
 # Runs the deck with one ngspice thread in folder and returns a dict of every
 # "name = number" line it printed, each name with the list of its values. Each
-# name in -figures must be there.
+# name in -figures must be there. A name in -unmeasured may also print the
+# word unmeasured, which is kept as its value.
 proc ldosizer::ngspice::run {deck folder args} {
     variable program
     variable failures
@@ -175,6 +176,11 @@ proc ldosizer::ngspice::run {deck folder args} {
     if {[dict exists $args -figures]} {
         set figures [dict get $args -figures]
         dict unset args -figures
+    }
+    set unmeasured {}
+    if {[dict exists $args -unmeasured]} {
+        set unmeasured [dict get $args -unmeasured]
+        dict unset args -unmeasured
     }
     set text [prepare $deck {*}$args]
 
@@ -234,6 +240,10 @@ proc ldosizer::ngspice::run {deck folder args} {
             continue
         }
         regexp {^\S*} [string trim $value] number
+        if {$number eq "unmeasured" && $key in $unmeasured} {
+            dict lappend values $key $number
+            continue
+        }
         if {![string is double -strict $number]} {
             fail $deck "figure $key does not parse as a number: '[string trim $value]'"
         }

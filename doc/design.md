@@ -8,7 +8,7 @@ design/ldo.sizes.tcl is generated and says so in its first line. `make` writes a
 
 `bin/ldo-sizer size DESIGN [--out SIZES]` prints one line for each decision with its basis and then writes SIZES, by default the design file's name with `.sizes.tcl`. It reads the gm/ID tables of build/gmid/ (`make gmid`) and runs its ngspice decks in build/sizer/. A missing table or key, a garbled file or a refused target stops the run before anything is written, and the old sizes file stays as it was. Each refusal names the target that it breaks. The sizer takes about 5 s.
 
-`bin/ldo-sizer verify design/ldo.sizes.tcl` checks the sizes by simulation at tt, 27 C, VIN = 2.0 V. It runs the sizer again on design/ldo.tcl and refuses a sizes file that differs from what the sizer writes, so that the model's figures belong to the simulated netlist. It then prints the dc bench beside the hand calculation of the quiescent current and vout, and the model's GBW and phase margin at the six load conditions beside benches/probes/tian_probe.sp.
+`bin/ldo-sizer verify design/ldo.sizes.tcl` checks the sizes by simulation at tt, 27 C, VIN = 2.0 V. It runs the sizer again on design/ldo.tcl and refuses a sizes file that differs from what the sizer writes, so that the model's figures belong to the simulated netlist. It then prints the dc bench beside the hand calculation of the quiescent current and vout, the model's GBW and phase margin at the six load conditions beside the Tian probe of benches/loop.sp, and that probe beside the inductor break of benches/loop_inductor.sp. doc/loop.md describes both benches and gives the comparison.
 
 ## Targets
 
