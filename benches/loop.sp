@@ -27,16 +27,16 @@ ii 0 vout dc 0 ac 0
 * pulsed by 1%.
 vunit unit 0 dc 1
 gload vout 0 unit 0 0
-ipulse vout 0 dc 0 pwl(0 0 10u 0 10.01u 10u 30u 10u 30.01u 0
-+ 50u 0 51u 1m 90u 1m 90.01u 1.01m 110u 1.01m 110.01u 1m
-+ 130u 1m 135u 20m 175u 20m 175.01u 20.2m 195u 20.2m 195.01u 20m 215u 20m)
+ipulse vout 0 dc 0 pwl(0 0 5u 0 5.01u 10u 25u 10u 25.01u 0
++ 45u 0 46u 1m 85u 1m 85.01u 1.01m 105u 1.01m 105.01u 1m
++ 125u 1m 130u 20m 170u 20m 170.01u 20.2m 190u 20.2m 190.01u 20m 210u 20m)
 
 .control
 set loads = ( 0 1m 20m )
 * Gmin stepping lands on false solutions at some corners, with a kilovolt
 * across the divider where the res_xhigh_po model turns negative, and source
 * stepping trips over the same model's power terms. Each operating point is
-* therefore found by a transient of 120 us from all nodes at zero, with the
+* therefore found by a transient of 60 us from all nodes at zero, with the
 * sources ramped over 10 us as the block powers up. That transient can fall
 * into the same false solution at one step and not at another, so a false
 * point is sought again with the next step, as the dc bench does.
@@ -52,18 +52,20 @@ let ringing = vector(6)
 let ring_found = vector(6)
 let settled = vector(6)
 let starts = vector(6)
+let transient_steps = vector(2)
+let chosen_step = 0
 let n = 0
 while n lt 6
   let ringing[n] = 180
   let settled[n] = 1
   let n = n + 1
 end
-let starts[0] = 10u
-let starts[1] = 30u
-let starts[2] = 90u
-let starts[3] = 110u
-let starts[4] = 175u
-let starts[5] = 195u
+let starts[0] = 5u
+let starts[1] = 25u
+let starts[2] = 85u
+let starts[3] = 105u
+let starts[4] = 170u
+let starts[5] = 190u
 
 * loop gain of each condition, read at every unity crossing
 let n = 0
@@ -72,11 +74,12 @@ foreach cl $capacitances
   foreach il $loads
     alter gload gain = $il
     foreach step $steps
-      optran 0 0 0 $step 120u 10u
+      optran 0 0 0 $step 60u 10u
       op
       let supply = -i(vin)
       let divider = abs(i(vi))
       let valid[n] = (v(vout) ge 1.7) and (v(vout) le 1.9) and (supply ge $il) and (supply le $il + 1m) and (divider ge 1u) and (divider le 10u)
+      let chosen_step = $step
       if valid[n]
         break
       end
@@ -125,6 +128,9 @@ foreach cl $capacitances
       let least = 0
     end
     let probed[n] = least
+    if $il eq 0
+      let transient_steps[floor(n / 3)] = chosen_step
+    end
     let bandwidths[n] = unity
 
     * supply rejection with the loop closed, at IL 0 and 20 mA with 100 pF
@@ -144,7 +150,8 @@ foreach cl $capacitances
   end
 end
 
-* Each condition's load is pulsed once. After each edge the deck walks the
+* Each transient starts from the operating point at IL = 0, found with the
+* step that served the ac runs there. Each condition's load is pulsed once. After each edge the deck walks the
 * response and records its extremes, each one only once the response has
 * turned back from it by 0.5% of the window's largest excursion, so neither
 * solver noise nor the step through the output resistance counts as one. The
@@ -156,14 +163,9 @@ alter vin ac = 0
 let n = 0
 foreach cl $capacitances
   alter cload c = $cl
-  foreach step $steps
-    optran 0 0 0 $step 120u 10u
-    op
-    if (v(vout) ge 1.7) and (v(vout) le 1.9) and (abs(i(vi)) le 10u)
-      break
-    end
-  end
-  tran 10n 215u 0 20n
+  let step = transient_steps[floor(n / 3)]
+  optran 0 0 0 $&step 60u 10u
+  tran 10n 210u 0 20n
   let points = length(time)
   let k = 0
   let edge = 0
@@ -171,9 +173,16 @@ foreach cl $capacitances
     let start = starts[edge]
     let stop = start + 19.9u
     let condition = n + floor(edge / 2)
-    while (k lt points - 1) and (time[k] lt start)
-      let k = k + 1
+    let high = points - 1
+    while high - k gt 1
+      let middle = floor((k + high) / 2)
+      if time[middle] lt start
+        let k = middle
+      else
+        let high = middle
+      end
     end
+    let k = high
     let resting = v(vout)[k - 1]
     if (resting lt 1.7) or (resting gt 1.9)
       let settled[condition] = 0

@@ -21,7 +21,7 @@ First review
      - blocking
      - The block has a fifth port, sense, that carries only the top of R_F1. Benches join sense to vout at the load and place the probe between them. The divider cell ``ldo_divider`` has sense as its own port.
      - The loop bench prints six phase margins on the extracted view, and the R_CC shorted fault must fail the phase margin row.
-     - no (build:bench_loop, build:fault_rcc_shorted)
+     - on the schematic (build:layout_top). benches/loop.sp breaks the loop at sense and prints pm_deg at six load conditions at every corner and both supplies, and the R_CC shorted fault runs the phase margin row on the patched schematic (build:fault_rcc_shorted for its layout half). doc/loop.md gives the figures.
    * - 2
      - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
      - high
@@ -44,8 +44,8 @@ First review
      - A separate output pole 1/(R3 C3) in the equation model counts the output node twice, since C_CB already splits it, and shows a margin near zero where the paper reports at least 53 degrees.
      - high
      - GBW and phase margin come from a nodal solution of the small-signal network, cut at sense. Equations 3 to 7 stay as printed terms.
-     - Tests model-1.1 to model-1.3 hold a two-stage Miller amplifier to a hand calculation of GBW, gm2/C2 and the margin, and model-7.1 holds the first-cut network to a Tian probe in ngspice on the same netlist. doc/model.md describes the network. The model against probe table at tt, 27 C needs the block's netlist.
-     - the model only (build:model_vs_probe)
+     - Tests model-1.1 to model-1.3 hold a two-stage Miller amplifier to a hand calculation of GBW, gm2/C2 and the margin, and model-7.1 holds the first-cut network to a Tian probe in ngspice on the same netlist. doc/model.md describes the network. ``bin/ldo-sizer verify`` sets the model beside the loop bench's probe at tt, 27 C, as doc/loop.md records.
+     - yes, with three conditions missed (miss:model_vs_probe)
    * - 6
      - With 0.35 um divider units and a small input pair, mismatch alone gives a sigma of vout near 20 mV, so 30 samples all pass the 36 mV window only rarely.
      - high
@@ -98,8 +98,8 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
    * - 3
      - The probe at sense breaks only the divider path. An unstable inner loop through C_CB or C_D2 puts right-half-plane poles in the return ratio, and a margin above 45 degrees then proves nothing. The only binding transient runs at C_L = 100 pF.
      - The model counts the right-half-plane zeros of det Y(s) with the cut open and closed and marks a condition with any as unstable, whatever its margin. The loop bench also applies a small load-current pulse in a transient at each of its six conditions and prints pm_deg as 0 where the ringing does not decay.
-     - Tests model-3.1 to model-3.5 count known unstable and stable networks, and model-7.2 compares the count with ngspice's poles. The loop bench at every corner.
-     - the model's half only (miss:review2_inner_loop)
+     - Tests model-3.1 to model-3.5 count known unstable and stable networks, and model-7.2 compares the count with ngspice's poles. The loop bench at every corner, whose ring-down tests loop-2.1 to loop-3.1 hold to networks of known damping.
+     - yes, on the schematic. The ring-down reads no decay at IL = 1 mA, C_L = 100 pF at every corner, where the probe reads over 100 degrees (ldo:spec:phase_margin)
    * - 4
      - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
      - Each R_QFG is a res_xhigh_po resistor of about 6 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
@@ -124,7 +124,7 @@ Each finding was checked against the kit before the architecture changed. None o
      - A pulse of 1% of the load is nothing at IL = 0, and an unstable equilibrium started at the operating point takes longer than the transient to show. A measure that finds no crossing voids every figure of the deck at that corner.
      - The loop bench pulses the load by a fixed 10 uA at IL = 0, and a measure that finds no crossing prints pm_deg = 0 with the reason.
      - A test deck with an unstable inner loop at IL = 0 that must print 0.
-     - no (build:bench_loop, miss:review2_inner_loop)
+     - yes. The loop bench pulses 10 uA at IL = 0, prints the reason and a margin of 0 where no crossing is found, and test loop-2.5 holds an undamped inner loop, also at IL = 0, to 0.
    * - 2
      - The 0.35 um resistor body is 0.271 um wide in the kit model, so the planned R_QFG gives 12.6 us at the high res and cap corner, and ngspice drops the resistor's temperature coefficients at every corner.
      - The QFG time constant at tt, 27 C is held to 5.0 to 6.5 us, about 6 MOhm. The sizer applies the model card's coefficients by hand, and a characterisation run scales the resistors at -40 and 125 C.

@@ -150,10 +150,10 @@ proc damping_hands {case} {
 
 # The damping cases ring from an inner loop the probe does not see, so
 # pm_deg comes from the ring-down alone. The lightly damped one rings at
-# 500 kHz so that its ringing has died 30 us later, at the next load change.
+# 500 kHz so that its ringing has died 20 us later, at the next load change.
 # The ones near 45 degrees ring at 100 kHz behind 100 ohm: their second swing
-# is 5% of the first, and this keeps it near 60 uV at a 10 uA pulse, well
-# above the microvolt to which the deck's measures round vout.
+# is 5% of the first, near 60 uV at a 10 uA pulse, well above the deck's
+# threshold of 0.5% of the largest excursion.
 test loop-2.1 {damping 0.1 prints about 11 degrees at each condition, the probe over 80} -body {
     set figures [figures loop_damping_light]
     list [format %.1f [margin_of_damping [dict get [parameters loop_damping_light] damping]]] \

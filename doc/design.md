@@ -71,16 +71,11 @@ From `bin/ldo-sizer size design/ldo.tcl`, which wrote the committed design/ldo.s
 
 The divider's estimate of 2.47 mV lies within 20% of 100 mismatch samples of the divider alone, which give 2.42 mV (test size-7.1, tests/cases/divider_mismatch.sp).
 
-`bin/ldo-sizer verify design/ldo.sizes.tcl` on the same sizes gave these figures at tt, 27 C, VIN = 2.0 V.
+`bin/ldo-sizer verify design/ldo.sizes.tcl` on the same sizes gave these dc figures at tt, 27 C, VIN = 2.0 V.
 
-| Figure | Model or hand | Simulated |
+| Figure | Hand | Simulated |
 |---|---|---|
 | quiescent current | 13.68 uA | 15.14 uA |
 | vout at IL = 0 | 1.8 V | 1.7995 V |
-| GBW and margin at IL = 0, C_L = 0 | 280.5 kHz, 113.8 degrees | 291.9 kHz, 99.9 degrees |
-| at IL = 0, C_L = 100 pF | 126.1 kHz, 41.0 degrees | 132.2 kHz, 36.1 degrees |
-| at IL = 1 mA, C_L = 0 | 316 kHz, 125.5 degrees | 314 kHz, 112.7 degrees |
-| at IL = 1 mA, C_L = 100 pF | 317.7 kHz, 124.5 degrees | 314.5 kHz, 111.6 degrees |
-| at IL = 20 mA, C_L = 0 and 100 pF | 84.3 kHz, 98.7 degrees | 91.8 kHz, 96.0 and 95.9 degrees |
 
-The model's margins here are those of the first unity crossing, which is the one the probe reads. The probe runs with res_xhigh_po made linear (benches/probes/linear_resistors.spice).
+Its comparison of the model's loop with the loop bench's probe and with the inductor break is in doc/loop.md.

@@ -1,0 +1,136 @@
+# Loop benches
+
+Two decks measure the main loop of `ldo`. benches/loop.sp is the bench that signoff runs for the phase_margin and psrr_1k rows. benches/loop_inductor.sp breaks the same loop another way at tt, 27 C and serves only to check the first. `bin/ldo-sizer verify` runs both and sets them beside the equation model.
+
+## The loop bench
+
+The block's sense port carries only the divider current, so the deck breaks the loop there. A voltage source between sense and vout and a current source into vout form a Tian probe, and the return ratio comes from one ac run with each source. The deck runs six load conditions in one ngspice run, C_L = 0 and then 100 pF, each at IL = 0, 1 mA and 20 mA.
+
+| Figure | Printed | Meaning |
+|---|---|---|
+| pm_deg | six times, in the order of the conditions | the lower of the probe's margin and the ring-down margin, judged by phase_margin |
+| gbw_khz | six times | the first unity crossing of the return ratio |
+| probe_pm_deg | six times | the probe's least margin over every unity crossing |
+| psrr_1k_db | at IL = 0 and 20 mA with 100 pF | vin to vout at 1 kHz with the loop closed, judged by psrr_1k |
+
+The probe's margin is read at every crossing of 0 dB, from above and from below, and the least one counts. A loop whose gain peaks above 0 dB again at a few megahertz is therefore not passed on its first crossing. Where the return ratio has no crossing between 1 Hz and 1 GHz the deck says so and takes a margin of 0.
+
+### Ring-down
+
+A probe at sense cannot see a loop that does not pass through the divider, such as the inner loop through C_CB and the current buffer. The deck therefore runs one transient for each C_L in which the load steps by 10 uA at IL = 0 and by 1% at 1 and 20 mA, up and back down after 20 us. After each edge it walks vout and records its extremes, each only once vout has turned back from it by 0.5% of the window's largest excursion. The swing into the first and the second extreme of the same sign, one period apart, gives the decay ratio r, the damping ratio follows as zeta = d / sqrt(4 pi^2 + d^2) with d = -ln r, and the phase margin of a second-order loop with that damping is atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A ringing whose second swing is not smaller than its first gives 0. A response with fewer than four extremes in the window is too damped to read, and the probe's margin stands. Each condition takes the lower of its two edges, and the deck prints a line naming whether pm_deg came from the probe or from the ring-down.
+
+The 10 uA step at IL = 0 is not a small signal. With C_L = 0 it moves vout by about 180 mV, because the pass device then carries only the divider's 3 uA. That reading is a large-signal one, and so conservative.
+
+### Operating point
+
+ngspice's gmin stepping lands on false solutions of this block at some corners, with about a kilovolt across a divider unit where the res_xhigh_po model turns negative, and source stepping trips over the same model's power terms. The deck therefore finds each operating point by a transient of 60 us from all nodes at zero with the sources ramped over 10 us (`optran`), and repeats it with a 130 ns and a 70 ns step where the point is false. Each ring-down transient starts from the point at IL = 0 found with the step that served the ac runs there. The load of the ac runs is a transconductance from a 1 V source, so that it ramps with the supplies. A point is false where vout lies outside 1.7 to 1.9 V, the vin current outside IL to IL + 1 mA, or the divider current outside 1 to 10 uA. Before each pulse the transient must hold vout within 1.7 to 1.9 V as well.
+
+A condition with a false point prints `pm_deg = unmeasured`, which fails the row, unless its ring-down shows a ringing that does not decay, which prints 0. A loop that oscillates has no operating point that a transient reaches, so an oscillating condition always lands here. The end of the transient is taken as the operating point without a further Newton solution, so where the loop is slow to settle the point is a few tenths of a millivolt from the solved one.
+
+## The inductor break
+
+benches/loop_inductor.sp opens the loop between vout and sense with a 1 kH inductor that closes it at dc, and drives sense from the ac source through 1 F. The return ratio is -v(vout)/v(sense) at each of the six conditions, read at every crossing as above, at tt, 27 C and VIN = 2.0 V. The deck finds its operating points by source stepping, since a transient would leave sense behind 1 F and 1 kH. The inductor and the capacitor are ideal elements of the bench, never of the block.
+
+## Checks of the measures
+
+tests/loop.test runs benches/loop.sp on networks of ideal elements in tests/cases/ in place of the block.
+
+| Case | Hand figure | Test |
+|---|---|---|
+| two-pole loop | GBW and margin of A0 / ((1 + s/p1)(1 + s/p2)) | loop-1.1 within 3% and 1 degree, loop-1.2 pm_deg the lower of its margin and its ring-down |
+| inner loop with damping 0.1 | 11.4 degrees | loop-2.1 within 1 degree, the probe above 80 |
+| damping 0.42, 0.41 and 0.43 | 45.0, 44.0 and 45.9 degrees | loop-2.2 to loop-2.4 within 0.5 degree and on the right side of 45 |
+| undamped inner loop | 0 | loop-2.5 |
+| inner loop damped only by C_L | 5.4 degrees at 100 pF | loop-3.1, the probe and C_L = 0 above 80 |
+| a transient that stops, a false operating point | | loop-4.1 and loop-4.2, the run fails |
+
+tests/verify.test holds the comparison to its bounds with the model above and below the probe, just inside and just outside 30% and 10 degrees, and with a condition missing or unmeasured on either side.
+
+## Figures
+
+### The block before its compensation is tuned
+
+`signoff sim signoff/ldo.toml loop --schematic --at vdd=2.0,3.0` on commit 6700d7e, whose deck found its operating points with a 120 us transient, sought the ring-down transient's starting point again at each C_L and began the pulses 5 us later, printed these pm_deg values, in degrees. "none" marks a condition that found no valid operating point and printed `pm_deg = unmeasured`.
+
+| Corner | VIN | IL 0, C_L 0 | 1 mA, 0 | 20 mA, 0 | 0, 100 pF | 1 mA, 100 pF | 20 mA, 100 pF |
+|---|---|---|---|---|---|---|---|
+| tt 27 | 2.0 | 28.7 | 24.3 | 14.6 | 35.8 | 0.0 | 14.3 |
+| tt 27 | 3.0 | 35.9 | 21.7 | 30.3 | 35.0 | 0.0 | 15.2 |
+| tt -40 | 2.0 | 24.9 | 15.5 | 13.1 | 40.1 | 0.0 | 12.7 |
+| tt -40 | 3.0 | 39.1 | 18.9 | 23.5 | none | none | none |
+| tt 125 | 2.0 | 30.4 | 33.6 | 94.2 | 31.4 | 0.0 | 94.2 |
+| tt 125 | 3.0 | 28.2 | 20.3 | 41.1 | none | none | none |
+| ss -40 | 2.0 | 23.6 | 12.0 | 12.6 | 39.5 | 0.0 | 12.2 |
+| ss -40 | 3.0 | 39.2 | 17.4 | 19.6 | none | none | none |
+| ss 27 | 2.0 | 28.0 | 21.2 | 14.3 | 35.2 | 0.0 | 14.1 |
+| ss 27 | 3.0 | 30.2 | 23.9 | 28.1 | none | none | none |
+| ss 125 | 2.0 | 94.9 | 30.9 | 93.9 | 30.8 | 0.0 | 93.9 |
+| ss 125 | 3.0 | 27.4 | 24.0 | 48.0 | 30.1 | 0.0 | 19.6 |
+| ff -40 | 2.0 | 26.6 | 19.6 | 13.7 | 40.7 | 0.0 | 13.4 |
+| ff -40 | 3.0 | 31.4 | 17.9 | 26.9 | 40.0 | 0.0 | 12.9 |
+| ff 27 | 2.0 | 31.7 | 27.7 | 15.0 | 36.4 | 0.0 | 14.7 |
+| ff 27 | 3.0 | 35.5 | 18.8 | 30.5 | 35.6 | 0.0 | 15.8 |
+| ff 125 | 2.0 | 29.2 | 36.9 | 94.6 | 32.0 | 0.0 | 14.9 |
+| ff 125 | 3.0 | 29.6 | 16.9 | 33.7 | 31.2 | 0.0 | 19.4 |
+| sf -40 | 2.0 | 26.2 | 17.2 | 13.6 | 39.9 | 0.0 | 13.2 |
+| sf -40 | 3.0 | 39.0 | 21.9 | 25.2 | 39.3 | 0.0 | 13.0 |
+| sf 27 | 2.0 | 38.8 | 25.4 | 15.1 | 35.6 | 0.0 | 14.9 |
+| sf 27 | 3.0 | 36.0 | 24.5 | 31.9 | 35.0 | 0.0 | 16.7 |
+| sf 125 | 2.0 | 94.8 | 34.6 | 94.0 | 30.3 | 0.1 | 94.0 |
+| sf 125 | 3.0 | 28.7 | 23.2 | 46.2 | 30.6 | 0.0 | 22.4 |
+| fs -40 | 2.0 | 24.4 | 14.4 | 12.8 | 40.3 | 0.0 | 12.4 |
+| fs -40 | 3.0 | none | none | none | 39.4 | 0.0 | 8.7 |
+| fs 27 | 2.0 | 28.9 | 23.5 | 14.3 | 35.9 | 0.0 | 14.1 |
+| fs 27 | 3.0 | none | none | none | 35.0 | 0.0 | 13.2 |
+| fs 125 | 2.0 | 28.0 | 34.2 | 14.6 | 31.5 | 0.0 | 14.5 |
+| fs 125 | 3.0 | 28.8 | 17.9 | 36.4 | 30.5 | 0.0 | 18.0 |
+| tt 27, low R and C | 2.0 | 25.4 | 19.9 | 15.4 | 32.4 | 0.3 | 15.3 |
+| tt 27, low R and C | 3.0 | 26.9 | 25.9 | 26.9 | 31.8 | 0.0 | 11.8 |
+| tt 27, high R and C | 2.0 | 31.7 | 28.0 | 13.8 | 38.9 | 0.0 | 13.7 |
+| tt 27, high R and C | 3.0 | 38.3 | 17.7 | 30.9 | 37.9 | 0.2 | 16.0 |
+
+At IL = 1 mA and C_L = 100 pF the block rings without decay at every corner, with about 90 mV peak to peak at 2.5 to 4 MHz at tt, 27 C. The Tian probe alone reads 105 to 163 degrees there, so the ring-down check is what fails it, as the review of the as-built block found. The probe's own margins lie between 94 and 114 degrees at C_L = 0 and at 20 mA, and near 30 to 40 degrees at IL = 0, C_L = 100 pF, where the ring-down agrees with it. Most of the remaining low figures are ringing at 5 to 7 MHz after the 1 mA and 20 mA pulses, which the probe at sense does not see. psrr_1k_db lies between 31.2 dB (sf, 125 C, VIN 2.0 V, IL 20 mA) and 54.8 dB in the same run.
+
+Six runs at VIN 3.0 V found no valid operating point or transient at three of their conditions, in states with vout below ground or near vin and milliamperes through the divider. Those conditions fail the row as unmeasured.
+
+### The model against the probe
+
+`bin/ldo-sizer verify design/ldo.sizes.tcl` on commit 6700d7e printed this table at tt, 27 C, VIN = 2.0 V. PM is the least margin over every unity crossing and GBW the first crossing. A condition is met within 30% of the probe's GBW and 10 degrees.
+
+| IL | C_L | GBW model | GBW probe | PM model | PM probe | Result |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 280.5 kHz | 292.4 kHz | 113.8 | 99.4 | missed by 14.4 degrees |
+| 1 mA | 0 | 316.0 kHz | 314.8 kHz | 30.9 | 112.3 | missed by 81.4 degrees |
+| 20 mA | 0 | 84.3 kHz | 92.2 kHz | 98.7 | 95.9 | met |
+| 0 | 100 pF | 126.1 kHz | 132.2 kHz | 41.0 | 35.8 | met |
+| 1 mA | 100 pF | 317.7 kHz | 541.1 kHz | 124.5 | 140.7 | missed by 41.3% and 16.2 degrees |
+| 20 mA | 100 pF | 84.3 kHz | 92.2 kHz | 98.7 | 95.9 | met |
+
+At IL = 1 mA, C_L = 0 the model's least margin lies at a second crossing at 77.6 MHz, and its first crossing has 125.5 degrees. The simulated loop has no such crossing. The model's network has no node at the mirror of the C_CB current buffer (M7 and M8, about 3.4 uS against 0.13 pF) and leaves out the pass device's gate to drain overlap of 0.62 pF. Added to a scratch copy of the model, the overlap removes the 77.6 MHz crossing. At IL = 0, C_L = 0 neither term accounts for the 14.4 degrees. At IL = 1 mA, C_L = 100 pF the block oscillates, and the probe's operating point, the end of a transient, is a point of that oscillation, so its figure there is not a loop gain. The three misses stand in signoff/pending as miss:model_vs_probe.
+
+### The probe against the inductor break
+
+The same run set the probe beside benches/loop_inductor.sp. They agree within 3.8% and 0.9 degrees at five conditions. At IL = 1 mA, C_L = 100 pF the inductor break, whose operating point comes from source stepping, reads 315.3 kHz and 111.2 degrees against the probe's 541.1 kHz and 140.7 degrees, for the reason above (miss:probe_vs_inductor).
+
+### Printed and not judged
+
+| Loop | GBW model | GBW probe | PM model | PM probe |
+|---|---|---|---|---|
+| without C_CB, C_CC and C_M, IL = 0, C_L = 100 pF | 3101 kHz | 2237 kHz | -89.8 | -123.6 |
+| error amplifier with 20 pF | 305.0 kHz | 311.0 kHz | 105.9 | 100.2 |
+
+The uncompensated loop is unstable in both, as the reference paper reports. With the mirror node and the overlap added to a scratch copy of the model, it gave 2.58 MHz and -113.8 degrees, and the rest of the difference is thought to lie in the capacitance at v1. The probes are benches/probes/uncompensated_loop.sp and benches/probes/error_amplifier.sp.
+
+## Compensation attempts
+
+The compensation of commit 6700d7e is the design file's (C_CB 5 units, R_CC 30.1 um with C_CC 4 units, R_M 58.1 um with C_M 4 units). Runs of a copy of the loop bench on edited copies of its cells, at tt, 27 C, looked for one that meets 45 degrees. None did, and the copies were not kept. The tables below give the least pm_deg over the six conditions.
+
+| Change | VIN 2.0 V | VIN 3.0 V |
+|---|---|---|
+| none | 0.0 | 0.0 |
+| M7, M8 8/2 um in place of 4/8 um | -20.7, the probe at IL 0, C_L 0 | -51.9, the same |
+| res_high_po of 100 um (103 kOhm) in series with C_CB | 30.1 | 22.2, one condition unmeasured |
+| the same with 200 um | 18.9 | not run |
+| two sinks that add current into the cascode branches, M7 and M8 12/8 um, C_CB 10, C_CC 6, C_M 6 and 60 um in series with C_CB | 34.3 | 23.4 |
+
+The runs show three ringing modes. At IL = 1 mA, C_L = 100 pF, C_CB sees the current buffer's input at s5 as an inductance, C_d3/(gm5 gm7), about 3.4 mH, and the pair resonates near 2 to 4 MHz. A Tian probe at the C_CB cut reads a peak of 22.7 dB at 2 MHz and a crossing at 3.9 MHz with -7.8 degrees. A resistor in series with C_CB damps it. At IL = 0, C_L = 100 pF the main loop crosses near 130 kHz with about 35 degrees, because gm5 of the buffer is about Gm1, so z1 = gm5/C_CB lies at only 1.5 GBW, and the series resistor makes this worse. Raising gm5 above Gm1 is the direction that helps both. At 1 and 20 mA with C_L = 0 the loop rings at 5 to 7 MHz, which any series resistor of 15 um or more removes at 20 mA. The architecture's rule for R_CC, p2/z2 between 0.8 and 1.0, asks for about 1.9 MOhm, and both that and R_CC of 100 um gave lower margins than 30.1 um.
