@@ -21,7 +21,7 @@ First review
      - blocking
      - The block has a fifth port, sense, that carries only the top of R_F1. Benches join sense to vout at the load and place the probe between them. The divider cell ``ldo_divider`` has sense as its own port.
      - The loop bench prints six phase margins on the extracted view, and the R_CC shorted fault must fail the phase margin row.
-     - on the schematic (build:layout_top). benches/loop.sp breaks the loop at sense and prints pm_deg at six load conditions at every corner and both supplies, and the R_CC shorted fault runs the phase margin row on the patched schematic (build:fault_rcc_shorted for its layout half). doc/loop.md gives the figures.
+     - on the schematic (build:layout_top). benches/loop.sp breaks the loop at sense and prints pm_deg at six load conditions at every corner and both supplies, doc/loop.md gives the figures. The R_CC shorted fault waits for a phase margin row that is met (build:fault_rcc_shorted).
    * - 2
      - At IL = 0, 125 C and VIN = 3.0 V the fast pass device leaks far more than the 3.9 uA divider current at a gate 0.5 V below vin, so vout rises toward vin.
      - high

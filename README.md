@@ -52,8 +52,10 @@ DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one
 | Bench | Analysis | Figures |
 |---|---|---|
 | benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled | iq_ua, gate_headroom_v, mo1_ua, mu1_ua, mu1r_ua, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v |
+| benches/loop.sp | a Tian probe at the sense port at IL 0, 1 and 20 mA with C_L 0 and 100 pF, ac on vin, and a load pulse transient for each C_L | pm_deg, gbw_khz and probe_pm_deg for each of the six conditions, psrr_1k_db at IL 0 and 20 mA with 100 pF |
+| benches/loop_inductor.sp | the same loop broken by a 1 kH inductor, at tt, 27 C, for `bin/ldo-sizer verify` only | pm_deg and gbw_khz for the six conditions |
 
-The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and signoff runs it at every corner. doc/block.md explains why it is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider current, the reference current and the time constants of the quasi-floating gates are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
+Each bench runs by hand from the project's root, for example `ngspice -b benches/dc.sp`, and signoff runs benches/dc.sp and benches/loop.sp at every corner. doc/loop.md describes the loop benches. doc/block.md explains why the dc bench is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider current, the reference current and the time constants of the quasi-floating gates are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
 
 The committed sizes design/ldo.sizes.tcl and netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/design/ and build/cells/, so the sizes must be what the sizer gives from the gm/ID tables.
 
@@ -66,5 +68,6 @@ The committed sizes design/ldo.sizes.tcl and netlists in cells/ are generated an
 | doc/sizing.md | the gm/ID tables, their lookups and the pass device sweep |
 | doc/model.md | the equation model, its small-signal network, the right-half-plane count and the figures of merit |
 | doc/block.md | the block's cells, circuit, dc bench and dc results |
+| doc/loop.md | the loop benches, their checks, the loop figures and the model against the probe |
 | doc/layout.md | the drawn cells, their ports, arrangement and straps |
 | doc/runtime.md | measured run times of the checks and of one transient |
