@@ -132,4 +132,4 @@ These figures were measured on commit 4f9eb66 on an otherwise busy eight-core ma
 
 One run of benches/loop.sp at tt, 27 C, VIN 2.0 V took 31.4 s of wall time on commit 44ca286's deck, run alone as `taskset -c 4 signoff sim signoff/ldo.toml loop --schematic --corner tt_27 --at vdd=2.0`. About two thirds of it are the eight operating points found by transient and the two ring-down transients of 210 us at a 20 ns step.
 
-The clean-clone CI run of commit 44ca286 under `taskset -c 0,1` with an empty HOME took 45 min 55 s. Its spec check, with the dc and loop rows on the schematic at every corner, took 796 s in report.json. The faults took 1842 s, almost all of it the R_CC shorted fault, which ran the phase margin row at all 34 corners and supplies one run after another and then could catch nothing, because the row fails without it. That fault is therefore taken out until the row is met, and the CI time without it is given below.
+The clean-clone CI run of commit 44ca286 under `taskset -c 0,1` with an empty HOME took 45 min 55 s. Its spec check, with the dc and loop rows on the schematic at every corner, took 796 s in report.json. The faults took 1842 s, almost all of it the R_CC shorted fault, which ran the phase margin row at all 34 corners and supplies one run after another and then could catch nothing, because the row fails without it. That fault is therefore taken out until the row is met.
