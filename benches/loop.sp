@@ -10,10 +10,17 @@ ldo loop bench: Tian probe at the sense cut, supply rejection and load pulse rin
 .include cells/ldo_divider.spice
 .param vdd=2.0
 
+* The transient operating points fail with KLU at 125 C, timestep too small
+* after overflows in the resistor models, so this bench keeps Sparse 1.3.
+.options sparse
+
 xldo vin vout sense vref vss ldo
 vvss vss 0 0
 vref vref 0 1.2
-vin vin 0 dc {vdd} ac 0
+* The pwl of vin holds it at vdd until the ring-down transient ramps it from
+* zero. A transient started from an operating point began at some corners from
+* a false solution other than the one that the op command had found.
+vin vin 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
 cload vout 0 100p
 
 * The loop is broken at sense. vi lifts the forward side sense above the
@@ -27,16 +34,16 @@ ii 0 vout dc 0 ac 0
 * pulsed by 1%.
 vunit unit 0 dc 1
 gload vout 0 unit 0 0
-ipulse vout 0 dc 0 pwl(0 0 5u 0 5.01u 10u 25u 10u 25.01u 0
-+ 45u 0 46u 1m 85u 1m 85.01u 1.01m 105u 1.01m 105.01u 1m
-+ 125u 1m 130u 20m 170u 20m 170.01u 20.2m 190u 20.2m 190.01u 20m 210u 20m)
+ipulse vout 0 dc 0 pwl(0 0 80u 0 80.01u 10u 100u 10u 100.01u 0
++ 120u 0 121u 1m 160u 1m 160.01u 1.01m 180u 1.01m 180.01u 1m
++ 200u 1m 205u 20m 245u 20m 245.01u 20.2m 265u 20.2m 265.01u 20m 285u 20m)
 
 .control
 set loads = ( 0 1m 20m )
 * Gmin stepping lands on false solutions at some corners, with a kilovolt
 * across the divider where the res_xhigh_po model turns negative, and source
 * stepping trips over the same model's power terms. Each operating point is
-* therefore found by a transient of 60 us from all nodes at zero, with the
+* therefore found by a transient of 150 us from all nodes at zero, with the
 * sources ramped over 10 us as the block powers up. That transient can fall
 * into the same false solution at one step and not at another, so a false
 * point is sought again with the next step, as the dc bench does.
@@ -52,20 +59,19 @@ let ringing = vector(6)
 let ring_found = vector(6)
 let settled = vector(6)
 let starts = vector(6)
-let transient_steps = vector(2)
-let chosen_step = 0
+let supply_voltage = vector(1)
 let n = 0
 while n lt 6
   let ringing[n] = 180
   let settled[n] = 1
   let n = n + 1
 end
-let starts[0] = 5u
-let starts[1] = 25u
-let starts[2] = 85u
-let starts[3] = 105u
-let starts[4] = 170u
-let starts[5] = 190u
+let starts[0] = 80u
+let starts[1] = 100u
+let starts[2] = 160u
+let starts[3] = 180u
+let starts[4] = 245u
+let starts[5] = 265u
 
 * loop gain of each condition, read at every unity crossing
 let n = 0
@@ -74,12 +80,12 @@ foreach cl $capacitances
   foreach il $loads
     alter gload gain = $il
     foreach step $steps
-      optran 0 0 0 $step 60u 10u
+      optran 0 0 0 $step 150u 10u
       op
       let supply = -i(vin)
       let divider = abs(i(vi))
       let valid[n] = (v(vout) ge 1.7) and (v(vout) le 1.9) and (supply ge $il) and (supply le $il + 1m) and (divider ge 1u) and (divider le 10u)
-      let chosen_step = $step
+      let supply_voltage = v(vin)
       if valid[n]
         break
       end
@@ -128,9 +134,6 @@ foreach cl $capacitances
       let least = 0
     end
     let probed[n] = least
-    if $il eq 0
-      let transient_steps[floor(n / 3)] = chosen_step
-    end
     let bandwidths[n] = unity
 
     * supply rejection with the loop closed, at IL 0 and 20 mA with 100 pF
@@ -150,9 +153,9 @@ foreach cl $capacitances
   end
 end
 
-* Each transient starts from the operating point at IL = 0, found with the
-* step that served the ac runs there. Each condition's load is pulsed once. After each edge the deck walks the
-* response and records its extremes, each one only once the response has
+* Each transient powers the block up from zero with vin ramped over 10 us and
+* pulses each condition's load once from 80 us on. After each edge the deck
+* walks the response and records its extremes, each one only once the response has
 * turned back from it by 0.5% of the window's largest excursion, so neither
 * solver noise nor the step through the output resistance counts as one. The
 * damping ratio comes from the swing into the first and the second extreme of
@@ -160,12 +163,12 @@ end
 * begins.
 alter gload gain = 0
 alter vin ac = 0
+let top = supply_voltage
+alter @vin[pwl] = [ 0 0 10e-6 $&top 1 $&top ]
 let n = 0
 foreach cl $capacitances
   alter cload c = $cl
-  let step = transient_steps[floor(n / 3)]
-  optran 0 0 0 $&step 60u 10u
-  tran 10n 210u 0 20n
+  tran 10n 285u 0 20n uic
   let points = length(time)
   let k = 0
   let edge = 0

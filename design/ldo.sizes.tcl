@@ -85,11 +85,11 @@ trec {
 
 # compensation: C_CB for the GBW; R_CC, C_CC, R_M and C_M of the design file in whole squares and units
 compensation {
-    c_cb_units 5
+    c_cb_units 22
     c_cc_units 4
-    c_m_units 4
+    c_m_units 20
     r_cc_length 30.1
-    r_m_length 58.1
+    r_m_length 39.9
 }
 
 # MIM unit of cap_mim_m3_1

@@ -111,14 +111,14 @@ qfg {
     coupled_fraction 0.85
 }
 
-# step 5: C_CB for the GBW; R_CC, C_CC, R_M and C_M chosen by load pulses until the loop bench tunes them
+# step 5: C_CB for the GBW; R_CC, C_CC, R_M and C_M chosen with the loop bench's ring-down
 compensation {
-    gbw 450e3
+    gbw 95e3
     p2_z2 {0.8 1.0}
     c_cc_units 4
-    c_m_units 4
+    c_m_units 20
     r_cc_length 30
-    r_m_length 58
+    r_m_length 40
     ea_load 20e-12
 }
 

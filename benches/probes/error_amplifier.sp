@@ -13,9 +13,9 @@ ldo error amplifier alone: Tian probe from the pass gate back to the reference i
 * the transient enhancement. vout is held, so C_CB loads only its buffer,
 * and fb sits at the reference voltage.
 xbias vin vss tail vbn vbp vcn vn vnc vp ldo_bias
-xfirst vin vss in fb tail vbp vbn v1 s5 s6 ldo_first
+xfirst vin vss in fb tail vbp vbn v1 d1 s6 ldo_first
 xsecond vin vss v1 gate vbp vbn vcn ldo_second
-xcompensation vout gate v1 s5 s6 vss ldo_compensation
+xcompensation vout gate v1 d1 s6 vss ldo_compensation
 vvss vss 0 0
 vin vin 0 {vdd}
 vfb fb 0 1.2

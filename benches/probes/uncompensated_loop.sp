@@ -15,7 +15,7 @@ ldo loop without C_CB, C_CC and C_M: Tian probe at the sense cut
 
 * R_CC and R_M carry no current once their capacitors are gone, so the
 * compensation cell is left empty in place of cells/ldo_compensation.spice.
-.subckt ldo_compensation vout gate v1 s5 s6 vss
+.subckt ldo_compensation vout gate v1 d1 s6 vss
 .ends ldo_compensation
 
 xldo vin vout sense vref vss ldo

@@ -23,6 +23,8 @@ namespace eval ldosizer::model {
         first.r                positive
         first.c                non_negative
         buffers.gm_icb         positive
+        buffers.gm_mirror      positive
+        buffers.c_mirror       non_negative
         buffers.gm_6           positive
         second.gm              positive
         second.r               positive
@@ -244,17 +246,22 @@ proc ldosizer::model::network {parameters current capacitance {compensated 1}} {
     return [dict create elements $elements forward sense return out]
 }
 
-# C_CB from the output into the inverting buffer, R_CC and C_CC from the pass
-# gate into the common-gate buffer M6, and R_M with C_M from the first-stage
-# output to the pass gate. Each buffer passes the current that enters its
-# input conductance on to v1, inverted by M5 to M8 and not by M6.
+# C_CB from the output into the source of the cascode M3, R_CC and C_CC from
+# the pass gate into the common-gate buffer M6, and R_M with C_M from the
+# first-stage output to the pass gate. M3 passes the current of C_CB to the
+# mirror node, where the diode M7 and the gates of M7 and M8 hold it, and M8
+# returns it inverted through M6 to v1. M6 passes the current of C_CC on to v1.
 proc ldosizer::model::compensation {parameters output c_cb c_cc c_m} {
     set gm_icb [dict get $parameters buffers gm_icb]
+    set gm_mirror [dict get $parameters buffers gm_mirror]
     set gm_6 [dict get $parameters buffers gm_6]
     return [list \
         [list c $output icb $c_cb] \
         [list r icb 0 [expr {1.0 / $gm_icb}]] \
-        [list gm v1 0 0 icb $gm_icb] \
+        [list gm mirror 0 icb 0 $gm_icb] \
+        [list r mirror 0 [expr {1.0 / $gm_mirror}]] \
+        [list c mirror 0 [dict get $parameters buffers c_mirror]] \
+        [list gm cb6 0 0 mirror $gm_mirror] \
         [list r v2 cc [dict get $parameters compensation r_cc]] \
         [list c cc cb6 $c_cc] \
         [list r cb6 0 [expr {1.0 / $gm_6}]] \
@@ -816,7 +823,7 @@ proc ldosizer::model::report {parameters evaluated} {
     lappend lines [format "  %-6s %-6s %10s %8s %9s %11s %s" "IL" "C_L" "GBW" "PM" "RHP open" "RHP closed" ""]
     lappend lines [format "  %-6s %-6s %10s %8s %9s %11s %s" "mA" "pF" "kHz" "deg" "" "" ""]
     foreach row [dict get $evaluated rows] {
-        lappend lines [format "  %-6g %-6g %10.4g %8.1f %9d %11d %s" \
+        lappend lines [format "  %-6g %-6g %10.1f %8.1f %9d %11d %s" \
             [expr {[dict get $row current] * 1e3}] [expr {[dict get $row capacitance] * 1e12}] \
             [expr {[dict get $row gbw] / 1e3}] [dict get $row pm] \
             [dict get $row rhp_open] [dict get $row rhp_closed] \

@@ -12,10 +12,10 @@ namespace eval ldosizer::netlist {
         ldo_pass         {vout gate vin vss}
         ldo_divider      {sense fb vss}
         ldo_bias         {vin vss tail bn vbp vcn vn vnc vp}
-        ldo_first        {vin vss vref fb tail vbp vbn v1 s5 s6}
+        ldo_first        {vin vss vref fb tail vbp vbn v1 d1 s6}
         ldo_second       {vin vss v1 gate vbp vbn vcn}
         ldo_trec         {vin vss vout gate vn vnc vp}
-        ldo_compensation {vout gate v1 s5 s6 vss}
+        ldo_compensation {vout gate v1 d1 s6 vss}
         ldo              {vin vout sense vref vss}
     }
 
@@ -244,7 +244,7 @@ proc ldosizer::netlist::compensation {sizes source} {
     set compensation [dict get $sizes compensation]
 
     append text [header $source] [opening ldo_compensation]
-    append text [capacitor XCCB s5 vout $sizes [dict get $compensation c_cb_units]]
+    append text [capacitor XCCB d1 vout $sizes [dict get $compensation c_cb_units]]
     append text [resistor_line XRCC gate ncc [dict get $compensation r_cc_length] $high]
     append text [capacitor XCCC s6 ncc $sizes [dict get $compensation c_cc_units]]
     append text [resistor_line XRM v1 nm [dict get $compensation r_m_length] $high]
@@ -256,10 +256,10 @@ proc ldosizer::netlist::compensation {sizes source} {
 proc ldosizer::netlist::top {sizes source} {
     append text [header $source] [opening ldo]
     append text "Xbias vin vss tail vbn vbp vcn vn vnc vp ldo_bias\n"
-    append text "Xfirst vin vss vref fb tail vbp vbn v1 s5 s6 ldo_first\n"
+    append text "Xfirst vin vss vref fb tail vbp vbn v1 d1 s6 ldo_first\n"
     append text "Xsecond vin vss v1 gate vbp vbn vcn ldo_second\n"
     append text "Xtrec vin vss vout gate vn vnc vp ldo_trec\n"
-    append text "Xcompensation vout gate v1 s5 s6 vss ldo_compensation\n"
+    append text "Xcompensation vout gate v1 d1 s6 vss ldo_compensation\n"
     append text "Xpass vout gate vin vss ldo_pass\n"
     append text "Xdivider sense fb vss ldo_divider\n"
     append text ".ends ldo\n"

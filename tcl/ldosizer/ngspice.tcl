@@ -3,6 +3,15 @@ namespace eval ldosizer::ngspice {
 
     variable program ngspice
 
+    # the sparse solver that signoff's runs use, which gave the same sizes and
+    # dc figures as ngspice's default solver (doc/runtime.md)
+    variable solver klu
+
+    # Decks that keep ngspice's default solver. The loop bench's Tian probe at
+    # IL 1 mA, C_L 100 pF starts from the end of a transient in which the
+    # block oscillates, and its figures there moved with the solver.
+    variable default_solver_decks {loop.sp load_pulse.sp}
+
     # lines of ngspice's output that mean the run or one of its measures failed,
     # although ngspice still exits 0 in batch mode
     variable failures {
@@ -171,6 +180,8 @@ proc ldosizer::ngspice::prepare {deck args} {
 proc ldosizer::ngspice::run {deck folder args} {
     variable program
     variable failures
+    variable solver
+    variable default_solver_decks
 
     set figures {}
     if {[dict exists $args -figures]} {
@@ -183,6 +194,12 @@ proc ldosizer::ngspice::run {deck folder args} {
         dict unset args -unmeasured
     }
     set text [prepare $deck {*}$args]
+    # ngspice has no pole-zero analysis with KLU
+    set poles [regexp -nocase -line {^\s*\.?pz\s} $text]
+    if {$solver ne "" && [file tail $deck] ni $default_solver_decks && !$poles} {
+        set lines [split $text \n]
+        set text [join [linsert $lines 1 ".options $solver"] \n]
+    }
 
     file delete -force $folder
     file mkdir $folder

@@ -769,7 +769,9 @@ proc ldosizer::size::model_parameters {design first second pass_small passives c
         divider [dict create r_f1 [expr {$r_total * (1 - $vref / $vout)}] r_f2 [expr {$r_total * $vref / $vout}]] \
         first [dict create gm [dict get $one input gm] r $r1 \
             c [expr {[dict get $two driver cgg] + $c_a * $c13 / ($c_a + $c13) + [dict get $design first drain_capacitance]}]] \
-        buffers [dict create gm_icb [dict get $one pcascode gm] gm_6 [dict get $one pcascode gm]] \
+        buffers [dict create gm_icb [dict get $one ncascode gm] gm_mirror [dict get $one load gm] \
+            c_mirror [expr {2 * [dict get $one load cgg] + [dict get $design first drain_capacitance]}] \
+            gm_6 [dict get $one pcascode gm]] \
         second [dict create gm [expr {[dict get $two driver gm] + $coupled * [dict get $two sink gm]}] r $r2 \
             c [dict get $design second drain_capacitance]] \
         pass $pass_small \

@@ -8,6 +8,7 @@ namespace eval ldosizer::verify {
     variable inductor_bench [file join $root benches loop_inductor.sp]
     variable uncompensated_probe [file join $root benches probes uncompensated_loop.sp]
     variable amplifier_probe [file join $root benches probes error_amplifier.sp]
+    variable resting_probe [file join $root benches probes resting_currents.sp]
 
     # a comparison of loops is met within these: GBW as a fraction of the
     # reference's, margin in degrees
@@ -24,8 +25,10 @@ namespace eval ldosizer::verify {
     variable body_coefficient 0.88
     variable surface_potential 0.85
 
-    # the figures of the dc bench that verify prints
-    variable figures {iq_ua vout_min_v vout_max_v vout_full_load_v load_reg_mv_per_ma gate_headroom_v mo1_ua mu1_ua mu1r_ua}
+    # the figures of the dc bench and of the resting currents probe that
+    # verify prints
+    variable figures {iq_ua vout_min_v vout_max_v vout_full_load_v load_reg_mv_per_ma gate_headroom_v}
+    variable resting_figures {mo1_ua mu1_ua mu1r_ua}
 }
 
 proc ldosizer::verify::fail {message} {
@@ -117,22 +120,30 @@ proc ldosizer::verify::hand {sizes} {
 }
 
 # Writes the block's netlists from the sizes into folder/cells and runs the
-# dc bench on them at tt, 27 C, VIN 2.0 V.
+# dc bench and the resting currents probe on them at tt, 27 C, VIN 2.0 V.
 proc ldosizer::verify::simulate {sizes source folder} {
     variable bench
     variable figures
+    variable resting_probe
+    variable resting_figures
     file delete -force $folder
     ldosizer::netlist::write $sizes $source [file join $folder cells]
     set here [pwd]
     cd $folder
-    set status [catch {ldosizer::ngspice::run $bench [file join $folder run] -corner tt -figures $figures} result]
+    set status [catch {
+        set result [ldosizer::ngspice::run $bench [file join $folder run] -corner tt -figures $figures]
+        set resting [ldosizer::ngspice::run $resting_probe [file join $folder resting] -corner tt -figures $resting_figures]
+    } message]
     cd $here
     if {$status} {
-        return -code error -errorcode {LDOSIZER VERIFY} $result
+        return -code error -errorcode {LDOSIZER VERIFY} $message
     }
     set values {}
     foreach name $figures {
         dict set values $name [lindex [dict get $result $name] end]
+    }
+    foreach name $resting_figures {
+        dict set values $name [lindex [dict get $resting $name] end]
     }
     return $values
 }
@@ -504,8 +515,12 @@ proc ldosizer::verify::report {hand simulated} {
     }
     lappend lines "" [format "reference current by the nfet table: %.3f uA" [dict get $hand reference_ua]] \
         "the start-up pull-ups and the transient enhancement devices are left out of the hand figure" ""
-    foreach {name unit} {vout_max_v V vout_full_load_v V load_reg_mv_per_ma mV/mA gate_headroom_v V mo1_ua uA mu1_ua uA mu1r_ua uA} {
+    foreach {name unit} {vout_max_v V vout_full_load_v V load_reg_mv_per_ma mV/mA gate_headroom_v V} {
         lappend lines [format "%-24s %12.6g %s" $name [dict get $simulated $name] $unit]
+    }
+    lappend lines "" "resting currents by benches/probes/resting_currents.sp, schematic only"
+    foreach name {mo1_ua mu1_ua mu1r_ua} {
+        lappend lines [format "%-24s %12.6g %s" $name [dict get $simulated $name] uA]
     }
     return [join $lines \n]
 }

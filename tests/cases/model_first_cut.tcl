@@ -16,7 +16,9 @@ first {
     c 53e-15              # M16 gate 11.9 fF, C_A in series with M13 gate and R_QFG end 31 fF, drains 10 fF
 }
 buffers {
-    gm_icb 8.61e-6        # M5 pfet 4/1 at 0.125 uA/um, 17.23 S/A
+    gm_icb 9.32e-6        # M3 nfet 4/1 at 0.125 uA/um, 18.64 S/A, whose source takes C_CB
+    gm_mirror 6.73e-6     # M7 and M8 pfet 4/2 at 0.125 uA/um, 13.46 S/A
+    c_mirror 33e-15       # gates of M7 and M8 2 x 11.3 fF, drains 10 fF
     gm_6 8.61e-6          # M6, the same
 }
 second {

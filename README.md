@@ -51,7 +51,7 @@ DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled | iq_ua, gate_headroom_v, mo1_ua, mu1_ua, mu1r_ua, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v |
+| benches/dc.sp | a transient from power-up through loads of 0, 1, 5 and 20 mA and, at 20 mA, vin from 2.0 to 3.0 V, each read where it has settled, from ports and labelled nets only so that it runs on the extracted block | iq_ua, gate_headroom_v, vout_min_v, vout_max_v, vout_full_load_v, load_reg_mv_per_ma, line_reg_mv_per_v; the resting currents of MO1, MU1 and MU1R come from benches/probes/resting_currents.sp on the schematic |
 | benches/loop.sp | a Tian probe at the sense port at IL 0, 1 and 20 mA with C_L 0 and 100 pF, ac on vin, and a load pulse transient for each C_L | pm_deg, gbw_khz and probe_pm_deg for each of the six conditions, psrr_1k_db at IL 0 and 20 mA with 100 pF |
 | benches/loop_inductor.sp | the same loop broken by a 1 kH inductor, at tt, 27 C, for `bin/ldo-sizer verify` only | pm_deg and gbw_khz for the six conditions |
 

@@ -25,7 +25,7 @@
 | `ldo_trec` | vin vss vout gate vn vnc vp | MO1 with its clamp MC, MU1 less MU1R, MU2 and MU3 |
 | `ldo_compensation` | vout gate v1 s5 s6 vss | C_CB, R_CC with C_CC, R_M with C_M |
 
-The nets of `ldo` that the dc bench reads are gate (the pass gate) and fb.
+Besides the ports, the dc bench reads two inner nets, gate (the pass gate) and og in `ldo_trec` (MO1's gate), both of which the top cell will label.
 
 ## Circuit
 
@@ -65,21 +65,35 @@ MO1 is ten units of 2/1 um from vout to vss, its gate og held at V_N through its
 
 ## The dc bench
 
-benches/dc.sp powers the block up in one transient and reads every figure where it has settled. vin ramps from 0 to {vdd} in 10 us. The resting figures are read at 120 us. The load then rises to 1, 5 and 20 mA with 20 us ramps and holds each to 180, 240 and 360 us, and at 20 mA vin ramps to 3.0 V and holds to 500 us. A run at VIN = 3.0 V prints no line regulation. Each hold is read at its end and 5 us before, and a figure prints only if both agree within 0.1 mV.
+benches/dc.sp powers the block up in one transient and reads every figure where it has settled. vin ramps from 0 to {vdd} in 10 us, and the block rests at IL = 0 until 121 us. The load then rises to 1, 5 and 20 mA with 20 us ramps, each held for 20 us, 30 us and 80 us. At 20 mA vin ramps to 3.0 V in 40 us from 311 us and holds to the end of the run at 451 us. A run at VIN = 3.0 V prints no line regulation. Each hold is read 1 us before the next edge, at 120, 160, 210, 310 and 450 us, and again 5 us earlier. The holds at 20 mA and after the vin ramp are as long as the loop needs with the compensation of doc/loop.md, whose slowest settling, at ss, -40 C, came within 0.1 mV about 60 us after the load step and 80 us after the vin ramp. A figure prints only if vout agrees within 0.1 mV at the two times and stays within 0.1 mV between them.
 
 | Figure | Meaning |
 |---|---|
 | iq_ua | vin current at rest, IL = 0 |
 | gate_headroom_v | vin less the pass gate at rest |
-| mo1_ua, mu1_ua, mu1r_ua | resting drain currents of MO1, MU1 and MU1R |
 | vout_min_v, vout_max_v | least and greatest vout over 0, 1, 5 and 20 mA |
 | vout_full_load_v | vout at 20 mA |
 | load_reg_mv_per_ma | (vout_max_v - vout_min_v) / 20 mA |
 | line_reg_mv_per_v | change of vout at 20 mA from VIN = 2.0 to 3.0 V |
 
-A dc sweep or a bare operating point is not used, because the res_xhigh_po model gives ngspice false solutions at some corners and samples. The same netlist found vout at 2.04 V with vin at 2.0 V, fb at -1108 V, and a quiescent current of -9.8 mA, each reached without an error in the log. A transient with a step of at most 100 ns stays on the physical solution far more often. The bench still checks every hold. vout must lie between 1.0 V and vin, fb between 0 and vout, the rest current between 0 and 1 mA, and no res_xhigh_po body may see more than vin. A run that fails any of these is repeated with steps of 70 and then 130 ns, and a hold that is false in all three prints no figure. The resistor check reads nodes inside the kit's subcircuits, which exist only in the schematic, and must be revisited when the block is extracted.
+The bench reads only what an extracted block keeps. These are the port voltages, the vin current, the divider current at sense through a 0 V source, the current returned through vss, and the two labelled nets gate and og. The resting drain currents of MO1, MU1 and MU1R (mo1_ua, mu1_ua, mu1r_ua) need the devices by their schematic names, which an extracted netlist renumbers. benches/probes/resting_currents.sp reads them at 120 us after the same power-up on the schematic, and `bin/ldo-sizer verify` prints them from there. No row of the specification names them.
 
-The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and `bin/ldo-sizer verify design/ldo.sizes.tcl` runs it through the tool at tt, 27 C, VIN = 2.0 V beside a hand calculation of the quiescent current and vout.
+The transient uses Gear integration with a truncation tolerance of 1 (`.options method=gear trtol=1`) and a step of at most 2 us. The truncation error keeps the step short at each edge and through an oscillation, and lets it grow to 2 us in a settled hold. The trapezoidal rule was tried first. At a step of 1 us it left a ripple of 3 mV peak to peak in vout at rest at VIN = 3.0 V that did not decay. At 0.5 us a ring near 2 MHz at 1 mA, which dies within 25 us in sample 1 at tt, 27 C, still rang at 4 mV peak to peak 36 us after the load reached 1 mA. Gear damps what its step does not resolve. Samples at ss, -40 C that oscillate at 1 mA keep their oscillation and stay unmeasured, but one whose slow ring outlasts a hold and one that breaks into oscillation only at a fine step print figures (doc/runtime.md). The bench does not judge the loop's stability, which the loop bench holds.
+
+A dc sweep or a bare operating point is not used, because the res_xhigh_po model gives ngspice false solutions at some corners and samples. The same netlist found vout at 2.04 V with vin at 2.0 V, fb at -1108 V, and a quiescent current of -9.8 mA, each reached without an error in the log. A transient stays on the physical solution far more often. The bench still checks every hold, on ports and labelled nets only, so that the check runs on the extracted block.
+
+| Check | Bound |
+|---|---|
+| vout | 1.0 V to vin |
+| divider current at sense | 0 to 6 uA |
+| current returned through vss | 0 to 1 mA |
+| pass gate and MO1's gate at the end of the hold | 0 to vin |
+| pass gate and MO1's gate at any time before | within 0.5 V of the rails |
+| vin current at rest | 0 to 1 mA |
+
+The divider carries 2.6 to 3.5 uA over the resistor corners. fb falls below 0 only above three times that current, 7.8 uA at the high resistor corner, and fb above vout reverses it. The sense current therefore stands for the former check of fb between 0 and vout, which read a net that the top cell does not label. The former check that no res_xhigh_po body saw more than vin read nodes inside the kit's subcircuits, which an extracted netlist does not have, and is dropped. A run that fails any check is repeated with steps of 1.4 and then 1 us, and a hold that is false in all three prints no figure. tests/dc.test runs the bench on a stand-in block, tests/cases/dc_guard_block.spice, held just inside and just outside each bound.
+
+The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, and `bin/ldo-sizer verify design/ldo.sizes.tcl` runs it through the tool at tt, 27 C, VIN = 2.0 V beside a hand calculation of the quiescent current and vout. doc/runtime.md compares its figures and run times with those of the bench it replaced.
 
 ## Results
 

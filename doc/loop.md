@@ -17,13 +17,15 @@ The probe's margin is read at every crossing of 0 dB, from above and from below,
 
 ### Ring-down
 
-A probe at sense cannot see a loop that does not pass through the divider, such as the inner loop through C_CB and the current buffer. The deck therefore runs one transient for each C_L in which the load steps by 10 uA at IL = 0 and by 1% at 1 and 20 mA, up and back down after 20 us. After each edge it walks vout and records its extremes, each only once vout has turned back from it by 0.5% of the window's largest excursion. The swing into the first and the second extreme of the same sign, one period apart, gives the decay ratio r, the damping ratio follows as zeta = d / sqrt(4 pi^2 + d^2) with d = -ln r, and the phase margin of a second-order loop with that damping is atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A ringing whose second swing is not smaller than its first gives 0. A response with fewer than four extremes in the window is too damped to read, and the probe's margin stands. Each condition takes the lower of its two edges, and the deck prints a line naming whether pm_deg came from the probe or from the ring-down.
+A probe at sense cannot see a loop that does not pass through the divider, such as the inner loop through C_CB and the current buffer. The deck therefore runs one transient for each C_L that powers the block up from zero, with vin ramped over 10 us, and then steps the load by 10 uA at IL = 0 and by 1% at 1 and 20 mA, up and back down after 20 us. The first pulse comes at 80 us, after the slowest corner has settled from its start-up. After each edge it walks vout and records its extremes, each only once vout has turned back from it by 0.5% of the window's largest excursion. The swing into the first and the second extreme of the same sign, one period apart, gives the decay ratio r, the damping ratio follows as zeta = d / sqrt(4 pi^2 + d^2) with d = -ln r, and the phase margin of a second-order loop with that damping is atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A ringing whose second swing is not smaller than its first gives 0. A response with fewer than four extremes in the window is too damped to read, and the probe's margin stands. Each condition takes the lower of its two edges, and the deck prints a line naming whether pm_deg came from the probe or from the ring-down.
 
-The 10 uA step at IL = 0 is not a small signal. With C_L = 0 it moves vout by about 180 mV, because the pass device then carries only the divider's 3 uA. That reading is a large-signal one, and so conservative.
+The 10 uA step at IL = 0 is not a small signal. With C_L = 100 pF it moves vout by 60 to 160 mV, because the pass device then carries only the divider's 3 uA and the first stage leaves its linear range. That reading is a large-signal one, and at sf, 125 C it lies a few degrees below the probe's.
 
 ### Operating point
 
-ngspice's gmin stepping lands on false solutions of this block at some corners, with about a kilovolt across a divider unit where the res_xhigh_po model turns negative, and source stepping trips over the same model's power terms. The deck therefore finds each operating point by a transient of 60 us from all nodes at zero with the sources ramped over 10 us (`optran`), and repeats it with a 130 ns and a 70 ns step where the point is false. Each ring-down transient starts from the point at IL = 0 found with the step that served the ac runs there. The load of the ac runs is a transconductance from a 1 V source, so that it ramps with the supplies. A point is false where vout lies outside 1.7 to 1.9 V, the vin current outside IL to IL + 1 mA, or the divider current outside 1 to 10 uA. Before each pulse the transient must hold vout within 1.7 to 1.9 V as well.
+ngspice's gmin stepping lands on false solutions of this block at some corners, with about a kilovolt across a divider unit where the res_xhigh_po model turns negative, and source stepping trips over the same model's power terms. The deck therefore finds each operating point by a transient of 150 us from all nodes at zero with the sources ramped over 10 us (`optran`), long enough for the slowest start-up with the compensation below, which 60 us was not at ff, 125 C, VIN 2.0 V with loads, and repeats it with a 130 ns and a 70 ns step where the point is false. The load of the ac runs is a transconductance from a 1 V source, so that it ramps with the supplies. A point is false where vout lies outside 1.7 to 1.9 V, the vin current outside IL to IL + 1 mA, or the divider current outside 1 to 10 uA. Before each pulse the transient must hold vout within 1.7 to 1.9 V as well.
+
+The ring-down transients do not start from an operating point. A transient started from one, found in the same way, began at some corners in a false solution other than the one that the op command had found, with vout above vin or below ground, so the transient now starts with every node at zero and vin ramped by a pwl that the deck sets with `alter` after the ac runs.
 
 A condition with a false point prints `pm_deg = unmeasured`, which fails the row, unless its ring-down shows a ringing that does not decay, which prints 0. A loop that oscillates has no operating point that a transient reaches, so an oscillating condition always lands here. The end of the transient is taken as the operating point without a further Newton solution, so where the loop is slow to settle the point is a few tenths of a millivolt from the solved one.
 

@@ -13,7 +13,9 @@ The file is a Tcl dict of data in the form of the sizes file. A `#` after white 
 | vref | reference voltage | V |
 | divider.r_f1, divider.r_f2 | feedback divider, sense to fb and fb to vss | ohm |
 | first.gm, first.r, first.c | Gm1, R1 and C1 of the first stage at its output v1 | S, ohm, F |
-| buffers.gm_icb | input conductance of the inverting current buffer M5 to M8 | S |
+| buffers.gm_icb | input conductance of the inverting current buffer at the source of M3 | S |
+| buffers.gm_mirror | transconductance of each of the mirror devices M7 and M8 | S |
+| buffers.c_mirror | capacitance at the mirror node, the gates of M7 and M8 with the drains there | F |
 | buffers.gm_6 | input conductance of the common-gate buffer M6 | S |
 | second.gm, second.r, second.c | Gm2, R2 and C2 of the second stage at the pass gate v2, without the pass gate's own capacitance | S, ohm, F |
 | pass.IL.gm, pass.IL.r | Gm3 and output resistance of the pass device at load current IL in A | S, ohm |
@@ -53,11 +55,12 @@ The network has one node per stage output and one per compensation branch. Each 
 | v1 | Gm1 from fb, inverting, R1, C1 |
 | v2 (pass gate) | Gm2 from v1, inverting, R2, C2 plus the pass gate capacitance |
 | out (vout) | Gm3 from v2, inverting, the pass device resistance, its drain capacitance plus C_L |
-| icb | C_CB from out, 1/gmICB to ground, and the buffer's output current gmICB v(icb) drawn from v1 |
+| icb | C_CB from out, 1/gmICB to ground, and the current gmICB v(icb) that M3 passes to the mirror node |
+| mirror | 1/gm_mirror of the diode M7 to ground, c_mirror, and the current gm_mirror v(mirror) that M8 draws from cb6 |
 | cc, cb6 | R_CC from v2 to cc, C_CC from cc to cb6, 1/gm6 to ground, and the current gm6 v(cb6) delivered into v1 |
 | damping | R_M from v1, C_M to v2 |
 
-The outer loop runs from out through C_CB and the inverting buffer into v1, so it is negative feedback around the two inverting stages that follow. The inner loop runs from the pass gate through R_CC, C_CC and the non-inverting buffer M6 into v1, around the second stage alone.
+The outer loop runs from out through C_CB, M3, the mirror and M6 into v1, so it is negative feedback around the two inverting stages that follow. The inner loop runs from the pass gate through R_CC, C_CC and the non-inverting buffer M6 into v1, around the second stage alone.
 
 The paper's text names R_M and C_M as damping of the high-frequency poles without saying where they connect, and its figures were not copied. The model places them in series across the second stage, from v1 to the pass gate, where a compensation capacitor with a series resistor usually sits. This is the project's reading, and the first-cut values were chosen with it.
 
