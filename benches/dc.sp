@@ -21,8 +21,8 @@ vref vref 0 1.2
 * solutions at some corners and samples, because the res_xhigh_po model turns
 * negative some hundred volts across a resistor. A transient stays on the
 * physical solution far more often and also proves the start-up.
-vin vin 0 pwl(0 0 10u {vdd} 311u {vdd} 351u 3.0)
-iload vout 0 pwl(0 0 121u 0 141u 1m 161u 1m 181u 5m 211u 5m 231u 20m)
+vin vin 0 pwl(0 0 10u {vdd} 401u {vdd} 441u 3.0)
+iload vout 0 pwl(0 0 201u 0 221u 1m 251u 1m 271u 5m 301u 5m 321u 20m)
 
 .save v(vout) v(vin) i(vin) i(vsense) i(vvss) v(xldo.gate) v(xldo.xtrec.og)
 
@@ -37,11 +37,11 @@ iload vout 0 pwl(0 0 121u 0 141u 1m 161u 1m 181u 5m 211u 5m 231u 20m)
 * step, since a physical result does not depend on the step.
 set steps = ( 2u 1.4u 1u )
 let ends = vector(5)
-let ends[0] = 120u
-let ends[1] = 160u
-let ends[2] = 210u
-let ends[3] = 310u
-let ends[4] = 450u
+let ends[0] = 200u
+let ends[1] = 250u
+let ends[2] = 300u
+let ends[3] = 400u
+let ends[4] = 540u
 let held = vector(5)
 let supplies = vector(5)
 let gates = vector(5)
@@ -53,7 +53,7 @@ let valid = vector(5)
 * hold. The trapezoidal rule at such steps leaves a ripple that does not
 * decay. Each hold ends 1 us before the next edge or the end of the run.
 foreach step $steps
-  tran 0.1u 451u 0 $step uic
+  tran 0.1u 541u 0 $step uic
   let k = 0
   while k lt 5
     let at_end = ends[k]

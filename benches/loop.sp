@@ -34,9 +34,9 @@ ii 0 vout dc 0 ac 0
 * pulsed by 1%.
 vunit unit 0 dc 1
 gload vout 0 unit 0 0
-ipulse vout 0 dc 0 pwl(0 0 80u 0 80.01u 10u 100u 10u 100.01u 0
-+ 120u 0 121u 1m 160u 1m 160.01u 1.01m 180u 1.01m 180.01u 1m
-+ 200u 1m 205u 20m 245u 20m 245.01u 20.2m 265u 20.2m 265.01u 20m 285u 20m)
+ipulse vout 0 dc 0 pwl(0 0 180u 0 180.01u 10u 200u 10u 200.01u 0
++ 220u 0 221u 1m 260u 1m 260.01u 1.01m 280u 1.01m 280.01u 1m
++ 300u 1m 305u 20m 345u 20m 345.01u 20.2m 365u 20.2m 365.01u 20m 385u 20m)
 
 .control
 set loads = ( 0 1m 20m )
@@ -58,20 +58,23 @@ let valid = vector(6)
 let ringing = vector(6)
 let ring_found = vector(6)
 let settled = vector(6)
+let drifting = vector(6)
 let starts = vector(6)
 let supply_voltage = vector(1)
 let n = 0
 while n lt 6
   let ringing[n] = 180
   let settled[n] = 1
+  let drifting[n] = 0
+  let ring_found[n] = 0
   let n = n + 1
 end
-let starts[0] = 80u
-let starts[1] = 100u
-let starts[2] = 160u
-let starts[3] = 180u
-let starts[4] = 245u
-let starts[5] = 265u
+let starts[0] = 180u
+let starts[1] = 200u
+let starts[2] = 260u
+let starts[3] = 280u
+let starts[4] = 345u
+let starts[5] = 365u
 
 * loop gain of each condition, read at every unity crossing
 let n = 0
@@ -154,7 +157,7 @@ foreach cl $capacitances
 end
 
 * Each transient powers the block up from zero with vin ramped over 10 us and
-* pulses each condition's load once from 80 us on. After each edge the deck
+* pulses each condition's load once from 180 us on, after the slowest start-up. After each edge the deck
 * walks the response and records its extremes, each one only once the response has
 * turned back from it by 0.5% of the window's largest excursion, so neither
 * solver noise nor the step through the output resistance counts as one. The
@@ -168,7 +171,7 @@ alter @vin[pwl] = [ 0 0 10e-6 $&top 1 $&top ]
 let n = 0
 foreach cl $capacitances
   alter cload c = $cl
-  tran 10n 285u 0 20n uic
+  tran 10n 385u 0 20n uic
   let points = length(time)
   let k = 0
   let edge = 0
@@ -190,6 +193,19 @@ foreach cl $capacitances
     if (resting lt 1.7) or (resting gt 1.9)
       let settled[condition] = 0
       echo "false transient at IL condition $&condition, C_L $cl F: vout $&resting V before the pulse"
+    end
+
+    * The first edge after the power-up must find vout settled: its means over
+    * the two 5 us before the edge agree within 0.5 mV. Means, so that a loop
+    * that rings on its own still reaches the ring-down and prints 0.
+    let early = start - 5u
+    let earlier = start - 10u
+    meas tran level_before avg v(vout) from=$&earlier to=$&early
+    meas tran level_last avg v(vout) from=$&early to=$&start
+    let drift = abs(level_last - level_before)
+    if (edge eq 0) and (drift gt 0.5m)
+      let drifting[condition] = 1
+      echo "unsettled transient at IL condition $&condition, C_L $cl F: vout moved $&drift V in the 5 us before the pulse"
     end
 
     * the response is turned so that its first excursion is positive
@@ -267,7 +283,15 @@ foreach cl $capacitances
     let probe_pm_deg = probed[n]
     let ring_pm = ringing[n]
     let gbw_khz = bandwidths[n] / 1000
-    if valid[n] and settled[n]
+    * a drifting start is read only where the ringing does not decay anyway
+    let decays = (ring_found[n] eq 0) or (ring_pm gt 0)
+    if valid[n] and settled[n] and drifting[n] and decays
+      echo "IL $il A, C_L $cl F: vout had not settled before the pulse, no margin"
+      echo "pm_deg = unmeasured"
+      echo "gbw_khz = unmeasured"
+      echo "probe_pm_deg = unmeasured"
+    end
+    if valid[n] and settled[n] and ((drifting[n] eq 0) or (decays eq 0))
       if ring_found[n] and (ring_pm lt probe_pm_deg)
         let pm_deg = ring_pm
         echo "IL $il A, C_L $cl F: pm_deg from the ring-down, $&ring_pm degrees, the probe reads $&probe_pm_deg"
@@ -276,7 +300,8 @@ foreach cl $capacitances
         echo "IL $il A, C_L $cl F: pm_deg from the probe, $&probe_pm_deg degrees"
       end
       print pm_deg gbw_khz probe_pm_deg
-    else
+    end
+    if (valid[n] eq 0) or (settled[n] eq 0)
       if settled[n] and ring_found[n] and (ring_pm eq 0)
         echo "IL $il A, C_L $cl F: no operating point for the probe, and the ring-down does not decay"
         let pm_deg = 0

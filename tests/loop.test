@@ -218,4 +218,25 @@ test loop-4.2 {an operating point outside the band fails the run on its unmeasur
     figures loop_false_level
 } -returnCodes error -match glob -result {*figure * does not parse as a number: 'unmeasured'}
 
+# The first pulse after the power-up needs the means of vout over the two 5 us
+# before it to agree within 0.5 mV. A reference still rising after the
+# power-up parts them by 0.63 mV, which leaves the first condition of each C_L
+# unmeasured, and by about 0.46 mV, which does not.
+proc slow_start {case} {
+    cd $::root
+    set values [ldosizer::ngspice::run [bench $case] [file join $::work $case] \
+        -corner tt -figures {pm_deg} -unmeasured {pm_deg gbw_khz probe_pm_deg}]
+    set log [slurp [file join $::work $case run.log]]
+    list [lmap value [dict get $values pm_deg] {expr {$value eq "unmeasured" ? "unmeasured" : "measured"}}] \
+        [regexp -all {unsettled transient at IL condition} $log]
+}
+
+test loop-4.3 {vout drifting 0.63 mV before the first pulse leaves that condition unmeasured} -body {
+    slow_start loop_slow_start
+} -result {{unmeasured measured measured unmeasured measured measured} 2}
+
+test loop-4.4 {vout drifting about 0.46 mV before the first pulse is settled} -body {
+    slow_start loop_slow_start_inside
+} -result {{measured measured measured measured measured measured} 0}
+
 cleanupTests

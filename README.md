@@ -41,7 +41,7 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
 | `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
-| `bin/ldo-sizer verify design/ldo.sizes.tcl [--design DESIGN]` | the sizes, their design file, benches/dc.sp, benches/loop.sp, benches/loop_inductor.sp, two probes under benches/probes/, the gm/ID tables | at tt, 27 C, VIN 2.0 V, the dc bench beside a hand calculation of the quiescent current and vout, the model's GBW and phase margin at six load conditions beside the loop bench's probe, and the probe beside the inductor break, on standard output; it exits non-zero when either comparison misses 30% in GBW or 10 degrees; its netlists and runs in build/verify/ |
+| `bin/ldo-sizer verify design/ldo.sizes.tcl [--design DESIGN]` | the sizes, their design file, benches/dc.sp, benches/loop.sp, benches/loop_inductor.sp, three probes under benches/probes/, the gm/ID tables | at tt, 27 C, VIN 2.0 V, the dc bench beside a hand calculation of the quiescent current and vout, the model's GBW and phase margin at six load conditions beside the loop bench's probe, and the probe beside the inductor break, on standard output; it exits non-zero when either comparison misses 30% in GBW or 10 degrees; its netlists and runs in build/verify/ |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
 | `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
 

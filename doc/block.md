@@ -20,10 +20,10 @@
 | `ldo_pass` | vout gate vin vss | MP, 144 fingers of 20/0.5 um |
 | `ldo_divider` | sense fb vss | three 199 kOhm res_xhigh_po units and two dummies |
 | `ldo_bias` | vin vss tail bn vbp vcn vn vnc vp | reference, start-up and replica biases |
-| `ldo_first` | vin vss vref fb tail vbp vbn v1 s5 s6 | class AB telescopic first stage and V_BN |
+| `ldo_first` | vin vss vref fb tail vbp vbn v1 d1 s6 | class AB telescopic first stage and V_BN |
 | `ldo_second` | vin vss v1 gate vbp vbn vcn | cascode common-source stage with M13 on a quasi-floating gate |
 | `ldo_trec` | vin vss vout gate vn vnc vp | MO1 with its clamp MC, MU1 less MU1R, MU2 and MU3 |
-| `ldo_compensation` | vout gate v1 s5 s6 vss | C_CB, R_CC with C_CC, R_M with C_M |
+| `ldo_compensation` | vout gate v1 d1 s6 vss | C_CB, R_CC with C_CC, R_M with C_M |
 
 Besides the ports, the dc bench reads two inner nets, gate (the pass gate) and og in `ldo_trec` (MO1's gate), both of which the top cell will label.
 
@@ -55,9 +55,9 @@ M11 and M12, with gates on vref and fb, share their source x and their drain tai
 
 M16 (16/1 um) drives the pass gate from v1 through the cascode M14 (four units of M5). M13, eight units of MCN, sinks through the cascode M15 (two units of M3). Its gate returns to V_CN through a res_xhigh_po R_QFG of 904.75 um (6.64 MOhm) and follows v1 through C_A, one MIM unit of 0.81 pF.
 
-C_CB (5 units) runs from vout to s5, the source of M5. R_CC with C_CC (4 units) runs from the pass gate to s6, the source of M6. R_M with C_M (4 units) runs from v1 to the pass gate. R_CC and R_M are res_high_po, 30.1 and 58.1 um of the 0.35 um body, where the architecture names res_xhigh_po. The res_xhigh_po model's body resistance falls with the voltage across it and turns negative some hundred volts across a short resistor, and ngspice settled on such false solutions with R_CC at -28 kV during a supply ramp. A resistor that carries no dc current is where this happened, and res_high_po has no voltage term. Its model also applies its temperature coefficients, which ngspice drops for res_xhigh_po.
+C_CB (22 units, 17.9 pF) runs from vout to d1, the drain of M1 and source of the cascode M3. R_CC with C_CC (4 units) runs from the pass gate to s6, the source of M6. R_M with C_M (20 units) runs from v1 to the pass gate. R_CC and R_M are res_high_po, 30.1 and 39.9 um of the 0.35 um body, where the architecture names res_xhigh_po. The res_xhigh_po model's body resistance falls with the voltage across it and turns negative some hundred volts across a short resistor, and ngspice settled on such false solutions with R_CC at -28 kV during a supply ramp. A resistor that carries no dc current is where this happened, and res_high_po has no voltage term. Its model also applies its temperature coefficients, which ngspice drops for res_xhigh_po.
 
-C_CB and C_CC keep the model's first cut. C_M is four units rather than one, and R_CC about 31 kOhm rather than 68 kOhm, because load pulses of 1% at 1 and 5 mA rang without decay at VIN = 3.0 V, fs and ss, -40 C. With the committed values, `tclsh benches/probes/load_pulses.tcl` pulses the load at eight corners, both supplies and 10 uA, 1, 5 and 20 mA, and all 64 pulses decay below 0.1 mV within 45 us. That probe and benches/probes/tian_probe.sp replace each res_xhigh_po by a linear resistor of its tt value (benches/probes/linear_resistors.spice), which keeps ngspice off the false solutions described below. The loop bench of the next issue tunes the compensation against the phase margin row.
+The reference paper and the architecture take C_CB into the source of M5. There the current buffer's input is the diode loop of M5 and M7, which C_CB turns into a parallel resonance, and the block rang without decay at IL = 1 mA, C_L = 100 pF at every corner. Into the source of M3 the current of C_CB still reaches v1 through the mirror M7 and M8, inverted as before, but no longer loads that loop. doc/loop.md gives the runs that chose the connection and the values, and what they still miss. The probes benches/probes/load_pulse.sp and benches/probes/tian_probe.sp, which chose the earlier values without a load capacitor, replace each res_xhigh_po by a linear resistor of its tt value (benches/probes/linear_resistors.spice), which keeps ngspice off the false solutions described below.
 
 ### Transient enhancement
 
@@ -65,7 +65,7 @@ MO1 is ten units of 2/1 um from vout to vss, its gate og held at V_N through its
 
 ## The dc bench
 
-benches/dc.sp powers the block up in one transient and reads every figure where it has settled. vin ramps from 0 to {vdd} in 10 us, and the block rests at IL = 0 until 121 us. The load then rises to 1, 5 and 20 mA with 20 us ramps, each held for 20 us, 30 us and 80 us. At 20 mA vin ramps to 3.0 V in 40 us from 311 us and holds to the end of the run at 451 us. A run at VIN = 3.0 V prints no line regulation. Each hold is read 1 us before the next edge, at 120, 160, 210, 310 and 450 us, and again 5 us earlier. The holds at 20 mA and after the vin ramp are as long as the loop needs with the compensation of doc/loop.md, whose slowest settling, at ss, -40 C, came within 0.1 mV about 60 us after the load step and 80 us after the vin ramp. A figure prints only if vout agrees within 0.1 mV at the two times and stays within 0.1 mV between them.
+benches/dc.sp powers the block up in one transient and reads every figure where it has settled. vin ramps from 0 to {vdd} in 10 us, and the block rests at IL = 0 until 201 us. The load then rises to 1, 5 and 20 mA with 20 us ramps, each held for 30 us, 30 us and 80 us. At 20 mA vin ramps to 3.0 V in 40 us from 401 us and holds to the end of the run at 541 us. A run at VIN = 3.0 V prints no line regulation. Each hold is read 1 us before the next edge, at 200, 250, 300, 400 and 540 us, and again 5 us earlier. A figure prints only if vout agrees within 0.1 mV at the two times and stays within 0.1 mV between them. The holds are as long as the loop needs with the compensation of doc/loop.md. Its start-up at -40 C and VIN = 3.0 V came within 0.1 mV at about 160 us. At ss, -40 C it settled about 60 us after the step to 20 mA and about 80 us after the vin ramp.
 
 | Figure | Meaning |
 |---|---|

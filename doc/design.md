@@ -45,9 +45,9 @@ The start-up devices and the transient enhancement devices are taken from the de
 
 ## Compensation
 
-Step 5 chooses C_CB only. R_CC, C_CC, R_M and C_M are the design file's, the values that the load-pulse probe left settled without a load capacitor (doc/block.md), until the loop bench with its ring-down check tunes them. The sizer refuses a compensation in which the model finds a right-half-plane natural frequency. It prints a least margin below targets.phase_margin without refusing, because the model's least margin, 30.9 degrees at IL = 1 mA and C_L = 0, comes from a second unity crossing near 77 MHz, and the probe reads only the first.
+Step 5 chooses C_CB from compensation.gbw. R_CC, C_CC, R_M and C_M are the design file's, chosen with the loop bench's ring-down at five corners and then run at all 17 (doc/loop.md). compensation.gbw of 95 kHz is what gives the 22 units of C_CB that those runs chose, and it is the target that the loop at IL = 0, C_L = 100 pF needs, where the pass device carries only the divider current. The sizer refuses a compensation in which the model finds a right-half-plane natural frequency. It prints a least margin below targets.phase_margin without refusing, because the model misses the loop bench's probe by more than 10 degrees at five of the six conditions (doc/loop.md).
 
-The p2/z2 window of the architecture needs R_CC of at least 1.92 MOhm, four times 1/gm6 + C3/(C_CB Gm3) at IL = 0 and C_L = 100 pF, where Gm3 is that of the divider current. The design file's 30.9 kOhm gives p2/z2 of 0.06 there and 0.25 at the other conditions. An R_CC that large leaves the path through C_CC and M6 without effect above a few kilohertz, and that path is what damps the inner loop of the second stage and the current buffers. The model's network passes the current of C_CB straight into v1 and has no pole at the mirror node of M7 and M8, so it cannot yet judge that loop, and the choice stays with the bench.
+The p2/z2 window of the architecture needs R_CC of at least 0.722 MOhm, four times 1/gm6 + C3/(C_CB Gm3) at IL = 0 and C_L = 100 pF, where Gm3 is that of the divider current. The design file's 30.9 kOhm gives p2/z2 of 0.15 there and 0.25 at the other conditions. In the runs of doc/loop.md, R_CC of 40 um gave a lower least margin over five corners than 30 um (23.3 against 30.1 degrees, both at ff, 125 C, VIN 3.0 V, IL = 1 mA, C_L = 0), and 100 um gave 12.5 degrees at tt, 27 C with 10 units of C_CB. The window is therefore not met (miss:p2_z2_window in signoff/pending).
 
 ## Resistor temperature coefficient
 
@@ -64,9 +64,9 @@ From `bin/ldo-sizer size design/ldo.tcl`, which wrote the committed design/ldo.s
 | divider | three units of 1.41 by 135.36 um, 2.56 uA at -40 C, 3.02 uA at 27 C, 3.85 uA at 125 C |
 | reference current | 0.66 uA by the table, R_B of 20.3 um (148.8 kOhm) |
 | R_QFG | 904.75 um for M13 and 905.45 um for MO1 and MU1, 6.64 MOhm, 5.68 to 5.73 us at tt, 27 C and 3.41 to 8.78 us over all points |
-| C_CB | 5 units, GBW = Gm1/C_CB of 411 kHz |
-| R_CC, C_CC, R_M, C_M | 30.1 um (30.9 kOhm), 4 units, 58.1 um (58.8 kOhm), 4 units |
-| model margin | least 30.9 degrees at IL = 1 mA, C_L = 0, and 41.0 degrees at IL = 0, C_L = 100 pF, the first crossing there |
+| C_CB | 22 units, GBW = Gm1/C_CB of 93.5 kHz |
+| R_CC, C_CC, R_M, C_M | 30.1 um (30.9 kOhm), 4 units, 39.9 um (40.7 kOhm), 20 units |
+| model margin | least 57.9 degrees at IL = 1 mA, C_L = 0, at a second crossing near 40 MHz, and 77.2 degrees at IL = 0, C_L = 100 pF |
 | sigma(vout) | 4.86 mV, 2.47 mV from the divider and 4.19 mV from the first stage |
 
 The divider's estimate of 2.47 mV lies within 20% of 100 mismatch samples of the divider alone, which give 2.42 mV (test size-7.1, tests/cases/divider_mismatch.sp).
