@@ -131,7 +131,7 @@ test dc-3.1 {a vout that moves 0.101 mV in 5 us is unsettled, not false, and unm
 test dc-3.2 {a ripple of 0.101 mV at rest leaves the rest unsettled and its figures unmeasured} -body {
     set result [guarded rippling {vout_ripple 0.101m}]
     list [dict get $result false] [dict get $result unsettled] [unmeasured $result]
-} -result [list {} 0.00012 [lsort [lsearch -all -inline -not $names line_reg_mv_per_v]]]
+} -result [list {} 0.0002 [lsort [lsearch -all -inline -not $names line_reg_mv_per_v]]]
 
 test dc-4.1 {a stand-in without MO1's gate fails the run} -body {
     set text [slurp $standin]

@@ -258,7 +258,7 @@ test model-7.2 {right-half-plane counts agree with ngspice's poles, for the firs
         lappend counts [expr {int([dict get $poles rhp_poles])}] [dict get $count count] [dict get $count degree]
     }
     set counts
-} -result {0 0 6 2 2 6}
+} -result {0 0 7 2 2 7}
 
 # command line
 

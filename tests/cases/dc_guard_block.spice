@@ -17,9 +17,9 @@
 
 .subckt ldo vin vout sense vref vss
 * vout is driven from vin, so that the load is drawn from vin, and carries a
-* ripple in the last 5 us of the rest, which ends at 120 us
+* ripple in the last 5 us of the rest, which ends at 200 us
 bout vout_held vin v = min(vout_above_vin, vout_level - v(vin)) + vout_drift * time
-vripple vout vout_held pwl(0 0 116u 0 117u {vout_ripple} 118u 0 119u {vout_ripple} 119.5u 0)
+vripple vout vout_held pwl(0 0 196u 0 197u {vout_ripple} 198u 0 199u {vout_ripple} 199.5u 0)
 rf1 sense fb 200k
 bfb fb vss v = v(sense) + fb_above_vout
 iq vin vss dc {quiescent}

@@ -1,4 +1,4 @@
-natural frequencies of a small-signal network of six capacitors with its cut closed
+natural frequencies of a small-signal network of seven capacitors with its cut closed
 .include build/tests/model/poles/network.cir
 vcut sense out 0
 
@@ -6,7 +6,7 @@ vcut sense out 0
 set num_threads=1
 pz v2 0 out 0 cur pol
 let rhp_poles = 0
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7
 let rhp_poles = rhp_poles + (real(pole($k)) gt 0)
 end
 print rhp_poles

@@ -55,7 +55,7 @@ ngspice drops the tc1 and tc2 of res_xhigh_po, so the simulated corners show the
 
 ## Results of the committed design file
 
-From `bin/ldo-sizer size design/ldo.tcl`, which wrote the committed design/ldo.sizes.tcl.
+From `bin/ldo-sizer size design/ldo.tcl` on commit 3f2f940, which wrote the committed design/ldo.sizes.tcl.
 
 | Figure | Value |
 |---|---|
@@ -71,11 +71,11 @@ From `bin/ldo-sizer size design/ldo.tcl`, which wrote the committed design/ldo.s
 
 The divider's estimate of 2.47 mV lies within 20% of 100 mismatch samples of the divider alone, which give 2.42 mV (test size-7.1, tests/cases/divider_mismatch.sp).
 
-`bin/ldo-sizer verify design/ldo.sizes.tcl` on the same sizes gave these dc figures at tt, 27 C, VIN = 2.0 V.
+`bin/ldo-sizer verify design/ldo.sizes.tcl` on the same commit gave these dc figures at tt, 27 C, VIN = 2.0 V.
 
 | Figure | Hand | Simulated |
 |---|---|---|
-| quiescent current | 13.68 uA | 15.14 uA |
+| quiescent current | 13.68 uA | 15.08 uA |
 | vout at IL = 0 | 1.8 V | 1.7995 V |
 
 Its comparison of the model's loop with the loop bench's probe and with the inductor break is in doc/loop.md.

@@ -45,6 +45,7 @@ tests/loop.test runs benches/loop.sp on networks of ideal elements in tests/case
 | undamped inner loop | 0 | loop-2.5 |
 | inner loop damped only by C_L | 5.4 degrees at 100 pF | loop-3.1, the probe and C_L = 0 above 80 |
 | a transient that stops, a false operating point | | loop-4.1 and loop-4.2, the run fails |
+| a reference that still rises at the first pulse, its means 0.63 and 0.46 mV apart | | loop-4.3 unmeasured at the first condition of each C_L, loop-4.4 measured |
 
 tests/verify.test holds the comparison to its bounds with the model above and below the probe, just inside and just outside 30% and 10 degrees, and with a condition missing or unmeasured on either side.
 
@@ -95,37 +96,84 @@ At IL = 1 mA and C_L = 100 pF the block rings without decay at every corner, wit
 
 Six runs at VIN 3.0 V found no valid operating point or transient at three of their conditions, in states with vout below ground or near vin and milliamperes through the divider. Those conditions fail the row as unmeasured.
 
+### The tuned compensation
+
+`signoff sim signoff/ldo.toml loop --schematic --at vdd=2.0,3.0` on commit 3f2f940 printed these pm_deg values, in degrees, with C_CB into the source of M3 (22 units), C_CC of 4 units with R_CC of 30.1 um, and C_M of 20 units with R_M of 39.9 um. Every condition of the 34 runs found a valid operating point.
+
+| Corner | VIN | IL 0, C_L 0 | 1 mA, 0 | 20 mA, 0 | 0, 100 pF | 1 mA, 100 pF | 20 mA, 100 pF |
+|---|---|---|---|---|---|---|---|
+| tt 27 | 2.0 | 83.3 | 88.6 | 85.3 | 51.7 | 89.7 | 85.3 |
+| tt 27 | 3.0 | 82.2 | 37.5 | 68.2 | 50.3 | 64.0 | 65.1 |
+| tt -40 | 2.0 | 84.3 | 82.0 | 84.9 | 58.0 | 81.9 | 84.9 |
+| tt -40 | 3.0 | 83.9 | 39.2 | 64.4 | 56.5 | 38.6 | 61.3 |
+| tt 125 | 2.0 | 84.0 | 93.5 | 86.1 | 45.2 | 93.3 | 86.1 |
+| tt 125 | 3.0 | 79.8 | 32.4 | 70.9 | 44.3 | 75.3 | 68.2 |
+| ss -40 | 2.0 | 84.4 | 77.1 | 84.9 | 57.3 | 75.6 | 84.8 |
+| ss -40 | 3.0 | 83.8 | 41.1 | 61.6 | 55.7 | 35.5 | 58.2 |
+| ss 27 | 2.0 | 83.3 | 86.0 | 85.3 | 51.1 | 87.0 | 85.3 |
+| ss 27 | 3.0 | 82.1 | 40.6 | 66.6 | 49.6 | 38.6 | 63.1 |
+| ss 125 | 2.0 | 87.8 | 98.0 | 85.9 | 40.7 | 97.9 | 85.9 |
+| ss 125 | 3.0 | 79.7 | 34.7 | 70.6 | 43.7 | 72.7 | 67.3 |
+| ff -40 | 2.0 | 84.3 | 87.4 | 85.1 | 58.6 | 89.0 | 85.0 |
+| ff -40 | 3.0 | 83.9 | 36.5 | 67.5 | 57.2 | 62.4 | 64.5 |
+| ff 27 | 2.0 | 83.1 | 89.6 | 85.4 | 53.0 | 89.5 | 85.4 |
+| ff 27 | 3.0 | 82.3 | 35.5 | 70.4 | 51.1 | 67.8 | 67.4 |
+| ff 125 | 2.0 | 82.5 | 91.5 | 86.2 | 46.5 | 91.3 | 86.2 |
+| ff 125 | 3.0 | 80.0 | 30.3 | 71.6 | 45.0 | 78.1 | 68.9 |
+| sf -40 | 2.0 | 84.7 | 84.7 | 85.0 | 58.1 | 82.8 | 85.0 |
+| sf -40 | 3.0 | 83.8 | 39.3 | 65.0 | 56.5 | 38.9 | 61.7 |
+| sf 27 | 2.0 | 85.6 | 92.4 | 85.4 | 40.8 | 92.4 | 85.4 |
+| sf 27 | 3.0 | 82.2 | 37.5 | 68.5 | 50.5 | 63.6 | 65.0 |
+| sf 125 | 2.0 | 104.2 | 120.7 | 85.5 | 31.0 | 120.5 | 85.5 |
+| sf 125 | 3.0 | 80.0 | 32.8 | 70.6 | 44.4 | 73.7 | 67.4 |
+| fs -40 | 2.0 | 84.2 | 81.5 | 85.0 | 58.1 | 82.0 | 84.9 |
+| fs -40 | 3.0 | 83.9 | 39.1 | 64.0 | 56.5 | 38.3 | 60.9 |
+| fs 27 | 2.0 | 82.8 | 87.9 | 85.3 | 52.1 | 89.3 | 85.3 |
+| fs 27 | 3.0 | 82.3 | 37.3 | 68.4 | 50.3 | 64.6 | 65.1 |
+| fs 125 | 2.0 | 81.0 | 90.2 | 86.2 | 45.9 | 90.0 | 86.2 |
+| fs 125 | 3.0 | 79.6 | 31.8 | 71.2 | 44.0 | 77.0 | 68.5 |
+| tt 27, low R and C | 2.0 | 83.3 | 85.6 | 85.3 | 43.4 | 84.6 | 85.3 |
+| tt 27, low R and C | 3.0 | 81.8 | 49.7 | 65.5 | 44.1 | 33.8 | 61.0 |
+| tt 27, high R and C | 2.0 | 83.4 | 89.7 | 85.3 | 55.2 | 89.6 | 85.3 |
+| tt 27, high R and C | 3.0 | 82.6 | 34.8 | 71.7 | 53.4 | 68.2 | 69.3 |
+
+The least margin is 30.3 degrees at ff, 125 C, VIN 3.0 V, IL = 1 mA, C_L = 0, and 31 of the 204 values lie under 45 degrees. They fall in three places. At VIN 3.0 V, IL = 1 mA and C_L = 0 every corner reads 30 to 50 degrees, from a ringing near 9 MHz that a lower R_M or R_CC damps. At IL = 0 and C_L = 100 pF the main loop reads 31 to 46 degrees at 125 C, at sf, 27 C and at the low R and C corner, because the pass device then carries only the divider current and its output pole lies near the crossing. At VIN 3.0 V, IL = 1 mA and C_L = 100 pF the cold corners other than ff and the low R and C corner read 34 to 39 degrees, which a higher R_M or a larger C_M raises. The two ends of R_M pull these cases in opposite directions. psrr_1k_db lies between 26.0 dB (sf, 125 C, VIN 2.0 V, IL 20 mA) and 74.0 dB, lower than before because the loop's GBW at 20 mA is now 25 kHz.
+
 ### The model against the probe
 
-`bin/ldo-sizer verify design/ldo.sizes.tcl` on commit 6700d7e printed this table at tt, 27 C, VIN = 2.0 V. PM is the least margin over every unity crossing and GBW the first crossing. A condition is met within 30% of the probe's GBW and 10 degrees.
+`bin/ldo-sizer verify design/ldo.sizes.tcl` on commit 3f2f940 printed this table at tt, 27 C, VIN = 2.0 V. PM is the least margin over every unity crossing and GBW the first crossing. A condition is met within 30% of the probe's GBW and 10 degrees.
 
 | IL | C_L | GBW model | GBW probe | PM model | PM probe | Result |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 280.5 kHz | 292.4 kHz | 113.8 | 99.4 | missed by 14.4 degrees |
-| 1 mA | 0 | 316.0 kHz | 314.8 kHz | 30.9 | 112.3 | missed by 81.4 degrees |
-| 20 mA | 0 | 84.3 kHz | 92.2 kHz | 98.7 | 95.9 | met |
-| 0 | 100 pF | 126.1 kHz | 132.2 kHz | 41.0 | 35.8 | met |
-| 1 mA | 100 pF | 317.7 kHz | 541.1 kHz | 124.5 | 140.7 | missed by 41.3% and 16.2 degrees |
-| 20 mA | 100 pF | 84.3 kHz | 92.2 kHz | 98.7 | 95.9 | met |
+| 0 | 0 | 68.9 kHz | 62.7 kHz | 120.8 | 83.3 | missed by 37.5 degrees |
+| 1 mA | 0 | 72.1 kHz | 60.4 kHz | 57.9 | 88.6 | missed by 30.7 degrees |
+| 20 mA | 0 | 24.7 kHz | 24.9 kHz | 98.5 | 85.3 | missed by 13.2 degrees |
+| 0 | 100 pF | 65.5 kHz | 57.9 kHz | 77.2 | 51.7 | missed by 25.6 degrees |
+| 1 mA | 100 pF | 72.3 kHz | 60.4 kHz | 89.0 | 89.7 | met |
+| 20 mA | 100 pF | 24.7 kHz | 25.1 kHz | 98.5 | 85.3 | missed by 13.1 degrees |
 
-At IL = 1 mA, C_L = 0 the model's least margin lies at a second crossing at 77.6 MHz, and its first crossing has 125.5 degrees. The simulated loop has no such crossing. The model's network has no node at the mirror of the C_CB current buffer (M7 and M8, about 3.4 uS against 0.13 pF) and leaves out the pass device's gate to drain overlap of 0.62 pF. Added to a scratch copy of the model, the overlap removes the 77.6 MHz crossing. At IL = 0, C_L = 0 neither term accounts for the 14.4 degrees. At IL = 1 mA, C_L = 100 pF the block oscillates, and the probe's operating point, the end of a transient, is a point of that oscillation, so its figure there is not a loop gain. The three misses stand in signoff/pending as miss:model_vs_probe.
+The model's network now has the mirror node of M7 and M8 and takes the current of C_CB into the source of M3, as the block does. Its GBW lies within 20% of the probe's at every condition, but its margins miss at five. At IL = 1 mA, C_L = 0 its least margin lies at a second crossing at 40.3 MHz, which the simulated loop does not have, and its first crossing has 129.6 degrees. Elsewhere it is 13 to 38 degrees above the probe. It still leaves out the pass device's gate to drain capacitance, the cascode nodes of the second stage and the path of M13 through C_A, which the runs below show to matter at C_L = 0. The misses stand in signoff/pending as miss:model_vs_probe, and test verify-3.9 holds the one at IL = 0, C_L = 100 pF as it stands.
 
 ### The probe against the inductor break
 
-The same run set the probe beside benches/loop_inductor.sp. They agree within 3.8% and 0.9 degrees at five conditions. At IL = 1 mA, C_L = 100 pF the inductor break, whose operating point comes from source stepping, reads 315.3 kHz and 111.2 degrees against the probe's 541.1 kHz and 140.7 degrees, for the reason above (miss:probe_vs_inductor).
+The same run set the probe beside benches/loop_inductor.sp. They agree within 0.8% and 1.1 degrees at all six conditions.
 
 ### Printed and not judged
 
 | Loop | GBW model | GBW probe | PM model | PM probe |
 |---|---|---|---|---|
 | without C_CB, C_CC and C_M, IL = 0, C_L = 100 pF | 3101 kHz | 2237 kHz | -89.8 | -123.6 |
-| error amplifier with 20 pF | 305.0 kHz | 311.0 kHz | 105.9 | 100.2 |
+| error amplifier with 20 pF | 90.5 kHz | 92.7 kHz | 101.4 | 96.6 |
 
-The uncompensated loop is unstable in both, as the reference paper reports. With the mirror node and the overlap added to a scratch copy of the model, it gave 2.58 MHz and -113.8 degrees, and the rest of the difference is thought to lie in the capacitance at v1. The probes are benches/probes/uncompensated_loop.sp and benches/probes/error_amplifier.sp.
+The uncompensated loop is unstable in both, as the reference paper reports. The probes are benches/probes/uncompensated_loop.sp and benches/probes/error_amplifier.sp.
 
 ## Compensation attempts
 
-The compensation of commit 6700d7e is the design file's (C_CB 5 units, R_CC 30.1 um with C_CC 4 units, R_M 58.1 um with C_M 4 units). Runs of a copy of the loop bench on edited copies of its cells, at tt, 27 C, looked for one that meets 45 degrees. None did, and the copies were not kept. The tables below give the least pm_deg over the six conditions.
+The runs below used copies of benches/loop.sp on edited copies of the cells, outside the tool, and the copies were not kept. Each gives the least pm_deg over the six conditions.
+
+### With C_CB into the source of M5, on commit 6700d7e
+
+The compensation of commit 6700d7e was the design file's (C_CB 5 units, R_CC 30.1 um with C_CC 4 units, R_M 58.1 um with C_M 4 units), at tt, 27 C.
 
 | Change | VIN 2.0 V | VIN 3.0 V |
 |---|---|---|
@@ -135,4 +183,25 @@ The compensation of commit 6700d7e is the design file's (C_CB 5 units, R_CC 30.1
 | the same with 200 um | 18.9 | not run |
 | two sinks that add current into the cascode branches, M7 and M8 12/8 um, C_CB 10, C_CC 6, C_M 6 and 60 um in series with C_CB | 34.3 | 23.4 |
 
-The runs show three ringing modes. At IL = 1 mA, C_L = 100 pF, C_CB sees the current buffer's input at s5 as an inductance, C_d3/(gm5 gm7), about 3.4 mH, and the pair resonates near 2 to 4 MHz. A Tian probe at the C_CB cut reads a peak of 22.7 dB at 2 MHz and a crossing at 3.9 MHz with -7.8 degrees. A resistor in series with C_CB damps it. At IL = 0, C_L = 100 pF the main loop crosses near 130 kHz with about 35 degrees, because gm5 of the buffer is about Gm1, so z1 = gm5/C_CB lies at only 1.5 GBW, and the series resistor makes this worse. Raising gm5 above Gm1 is the direction that helps both. At 1 and 20 mA with C_L = 0 the loop rings at 5 to 7 MHz, which any series resistor of 15 um or more removes at 20 mA. The architecture's rule for R_CC, p2/z2 between 0.8 and 1.0, asks for about 1.9 MOhm, and both that and R_CC of 100 um gave lower margins than 30.1 um.
+At IL = 1 mA, C_L = 100 pF, C_CB sees the current buffer's input at s5 as an inductance, C_d3/(gm5 gm7), about 3.4 mH, and the pair resonates near 2 to 4 MHz. A Tian probe at the C_CB cut reads a peak of 22.7 dB at 2 MHz and a crossing at 3.9 MHz with -7.8 degrees. The diode loop of M5 and M7 has its second pole at s5, gm5/C_CB, below its own crossing gm7/C_d3, so no series resistor or current within the quiescent current budget damped it at every load.
+
+### With C_CB into the source of M3, on commit 942c345
+
+76 copies with C_CB still into s5 ran at tt, 27 C, VIN 2.0 V (C_CB of 2 to 8 units, 0 to 100 um of res_high_po in series with it, C_CC of 1 to 4 units, C_M of 0 to 4 units), and the best least margin was 29.6 degrees, with 100 um in series with 4 units. Moving C_CB to d1, the source of M3, took IL = 1 mA, C_L = 100 pF from 0 to between 39 and 88 degrees at once, because the diode loop then carries no external capacitor. The remaining limits at tt, 27 C were IL = 0, C_L = 100 pF, which grew with C_CB and C_M, and IL = 1 mA, C_L = 0, which fell as R_CC rose.
+
+| Attempt | Compensation | Corners | Least | Where |
+|---|---|---|---|---|
+| 1 | C_CB 14, C_CC 4, C_M 16 units, R_CC 20 um, R_M 58.1 um | tt, 27 C, VIN 2.0 V | 44.1 | IL 0, C_L 100 pF |
+| 2 | C_CB 22, C_CC 4, C_M 16 units, R_CC 20 um, R_M 58.1 um | 17 corners, both supplies | 15.2, and three conditions of one run unmeasured | ff, 125 C, VIN 3.0 V, IL 1 mA, C_L 0 |
+| 3 | C_CB 22, C_CC 4, C_M 16 units, R_CC 30 um, R_M 40 um | 17 corners, both supplies | 27.3 | sf, 125 C, VIN 2.0 V, IL 0, C_L 100 pF |
+| 4 | C_CB 22, C_CC 4, C_M 20 units, R_CC 30 um, R_M 40 um, the committed values | 17 corners, both supplies | 30.3 | ff, 125 C, VIN 3.0 V, IL 1 mA, C_L 0 |
+
+Attempts 2 and 3 ran before the bench's ring-down started from a power-up and before the first pulse moved to 180 us. Between attempts 3 and 4, runs at the five corners that limited them (ss, -40 C and sf, 125 C at VIN 2.0 V, ff at -40 and 125 C and tt with low R and C at VIN 3.0 V) tried R_M from 35 to 80 um, R_CC from 15 to 40 um, C_CC of 3 and 6 units, C_M from 12 to 24 units and C_CB of 18 and 26 units. None reached a least margin above 30.2 degrees there. These did not help either.
+
+| Change to attempt 3 or its neighbours | Effect |
+|---|---|
+| C_A, the class AB coupling of M13, taken to vss | IL = 1 mA, C_L = 0 rose to 63 degrees at ff, 125 C, VIN 3.0 V, but the probe read -85 degrees at the low R and C corner, VIN 3.0 V, and the stage loses its class AB drive |
+| 25 or 50 um of res_high_po in series with C_CB | IL = 0, C_L = 100 pF fell by 1 to 2.5 degrees at sf, 125 C, VIN 2.0 V |
+| an ideal 3 uA load in the bench at IL = 0, as a bleeder would give | the probe at IL = 0, C_L = 100 pF rose from 29 to 40 degrees at sf, 125 C, but the ring-down of the 10 uA pulse there fell to 21 degrees |
+
+The margin at IL = 0, C_L = 100 pF is set by the pass device's output pole at the divider current, and the 10 uA pulse there is a large signal for a first stage of 0.66 uA a branch. The ringing at 8 to 10 MHz at IL = 1 mA, C_L = 0 follows the class AB path of M13 and the resistors in series with C_M and C_CC. Meeting 45 degrees at every corner needs a faster second stage or a smaller C_M, which the large-signal budget of the architecture (design step 10) asks for as well, and the phase margin row stays open in signoff/pending with 30.3 degrees.
