@@ -25,7 +25,7 @@ The 10 uA step at IL = 0 is not a small signal. With C_L = 100 pF it moves vout 
 
 ngspice's gmin stepping lands on false solutions of this block at some corners, with about a kilovolt across a divider unit where the res_xhigh_po model turns negative, and source stepping trips over the same model's power terms. The deck therefore finds each operating point by a transient of 150 us from all nodes at zero with the sources ramped over 10 us (`optran`), long enough for the slowest start-up with the compensation below, which 60 us was not at ff, 125 C, VIN 2.0 V with loads, and repeats it with a 130 ns and a 70 ns step where the point is false. The load of the ac runs is a transconductance from a 1 V source, so that it ramps with the supplies. A point is false where vout lies outside 1.7 to 1.9 V, the vin current outside IL to IL + 1 mA, or the divider current outside 1 to 10 uA. Before each pulse the transient must hold vout within 1.7 to 1.9 V as well.
 
-The ring-down transients do not start from an operating point. A transient started from one, found in the same way, began at some corners in a false solution other than the one that the op command had found, with vout above vin or below ground, so the transient now starts with every node at zero and vin ramped by a pwl that the deck sets with `alter` after the ac runs.
+The ring-down transients do not start from an operating point. A transient started from one, found in the same way, began at some corners in a false solution other than the one that the op command had found, with vout above vin or below ground, so the transient now starts with every node at zero and vin ramped by a pwl that the deck sets with `alter` after the ac runs. The deck also selects ngspice's Sparse solver over the KLU that signoff sets for every simulation, since with KLU its transient operating points failed at 125 C (doc/runtime.md).
 
 A condition with a false point prints `pm_deg = unmeasured`, which fails the row, unless its ring-down shows a ringing that does not decay, which prints 0. A loop that oscillates has no operating point that a transient reaches, so an oscillating condition always lands here. The end of the transient is taken as the operating point without a further Newton solution, so where the loop is slow to settle the point is a few tenths of a millivolt from the solved one.
 
@@ -196,12 +196,14 @@ At IL = 1 mA, C_L = 100 pF, C_CB sees the current buffer's input at s5 as an ind
 | 3 | C_CB 22, C_CC 4, C_M 16 units, R_CC 30 um, R_M 40 um | 17 corners, both supplies | 27.3 | sf, 125 C, VIN 2.0 V, IL 0, C_L 100 pF |
 | 4 | C_CB 22, C_CC 4, C_M 20 units, R_CC 30 um, R_M 40 um, the committed values | 17 corners, both supplies | 30.3 | ff, 125 C, VIN 3.0 V, IL 1 mA, C_L 0 |
 
-Attempts 2 and 3 ran before the bench's ring-down started from a power-up and before the first pulse moved to 180 us. Between attempts 3 and 4, runs at the five corners that limited them (ss, -40 C and sf, 125 C at VIN 2.0 V, ff at -40 and 125 C and tt with low R and C at VIN 3.0 V) tried R_M from 35 to 80 um, R_CC from 15 to 40 um, C_CC of 3 and 6 units, C_M from 12 to 24 units and C_CB of 18 and 26 units. None reached a least margin above 30.2 degrees there. These did not help either.
+Attempts 2 and 3 ran before the bench's ring-down started from a power-up and before the first pulse moved to 180 us. Between attempts 3 and 4, runs at the five corners that limited them (ss, -40 C and sf, 125 C at VIN 2.0 V, ff at -40 and 125 C and tt with low R and C at VIN 3.0 V) tried R_M from 35 to 80 um, R_CC from 15 to 40 um, C_CC of 3 and 6 units, C_M from 12 to 24 units and C_CB of 18 and 26 units. None reached a least margin above 30.2 degrees there. These did not help either. The rows on the second stage's current come from the bench of commit 78db830 at six corners: ff and tt at 125 C, tt with low R and C and ss, -40 C at VIN 3.0 V, and sf, 125 C and tt, 27 C at VIN 2.0 V.
 
 | Change to attempt 3 or its neighbours | Effect |
 |---|---|
 | C_A, the class AB coupling of M13, taken to vss | IL = 1 mA, C_L = 0 rose to 63 degrees at ff, 125 C, VIN 3.0 V, but the probe read -85 degrees at the low R and C corner, VIN 3.0 V, and the stage loses its class AB drive |
 | 25 or 50 um of res_high_po in series with C_CB | IL = 0, C_L = 100 pF fell by 1 to 2.5 degrees at sf, 125 C, VIN 2.0 V |
+| the second stage's current of 5.3 uA raised to 8 or 10.6 uA through design/ldo.tcl | IL = 1 mA, C_L = 0 fell to -2.6 and -1.0 degrees at ff, 125 C, VIN 3.0 V |
+| the same lowered to 4 or 3.2 uA | IL = 1 mA, C_L = 0 rose to 62 and 67 degrees there, but IL = 1 mA, C_L = 100 pF fell to 27.5 and 21.8 degrees at ss, -40 C, VIN 3.0 V, and with 4 uA R_M of 50 um or C_M of 24 units left the least over six corners at 29.7 and 29.1 degrees |
 | an ideal 3 uA load in the bench at IL = 0, as a bleeder would give | the probe at IL = 0, C_L = 100 pF rose from 29 to 40 degrees at sf, 125 C, but the ring-down of the 10 uA pulse there fell to 21 degrees |
 
 The margin at IL = 0, C_L = 100 pF is set by the pass device's output pole at the divider current, and the 10 uA pulse there is a large signal for a first stage of 0.66 uA a branch. The ringing at 8 to 10 MHz at IL = 1 mA, C_L = 0 follows the class AB path of M13 and the resistors in series with C_M and C_CC. Meeting 45 degrees at every corner needs a faster second stage or a smaller C_M, which the large-signal budget of the architecture (design step 10) asks for as well, and the phase margin row stays open in signoff/pending with 30.3 degrees.

@@ -134,6 +134,16 @@ One run of benches/loop.sp at tt, 27 C, VIN 2.0 V took 31.4 s of wall time on co
 
 The clean-clone CI run of commit 44ca286 under `taskset -c 0,1` with an empty HOME took 45 min 55 s. Its spec check, with the dc and loop rows on the schematic at every corner, took 796 s in report.json. The faults took 1842 s, almost all of it the R_CC shorted fault, which ran the phase margin row at all 34 corners and supplies one run after another and then could catch nothing, because the row fails without it. That fault is therefore taken out until the row is met.
 
+### The tuned compensation
+
+One run of benches/loop.sp at tt, 27 C, VIN 2.0 V on commit 78db830 took 50.9 s of wall time, run alone as `taskset -c 7 signoff sim signoff/ldo.toml loop --schematic --corner tt_27 --at vdd=2.0`. Its operating points now come from transients of 150 us rather than 60 us, and its two ring-down transients last 385 us from a power-up rather than 210 us from an operating point (doc/loop.md).
+
+signoff/ldo.toml asks for KLU in every simulation, and benches/loop.sp sets `.options sparse`, which ngspice takes after signoff's option line. With KLU the deck's transient operating points failed at tt, ss, ff and sf at 125 C with a timestep too small after overflows in the resistor models, and three runs at -40 C, VIN 3.0 V printed no margin, in `signoff sim signoff/ldo.toml loop --schematic --at vdd=2.0,3.0` on the work tree of commit bb362dd. With Sparse every one of the 34 runs found its points.
+
+The dc bench's holds grew with the slower loop, and its run from 371 us to 541 us. On commit 78db830 one run at tt, 27 C, VIN 2.0 V with the extracted `ldo_pass` in place of its schematic took 2.4 s of analysis with KLU and 5.7 to 6.7 s without, two copies side by side under `taskset -c 2,3`, at 704 time points. The slower compensation lets the step grow, so the run takes fewer points than the shorter one of the section below.
+
+The clean-clone CI run of commit 78db830 under `taskset -c 0,1` with an empty HOME took 21 min 7 s and ended SIGNOFF OPEN. Its spec check, with the dc and loop rows on the schematic at every corner, took 1029 s in report.json, and the faults took 20 s.
+
 ## The dc bench on the extracted block
 
 These figures were measured on commit 942c345 with the changes of issue 22 not yet committed, on an eight-core machine on which other simulations ran at the same time. "Present" is benches/dc.sp of commit 942c345, and "shortened" is the bench as changed. The runs without KLU used copies of signoff/ldo.toml with no [spice] table, and the runs of the present bench used a copy that names its deck.
