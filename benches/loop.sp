@@ -157,13 +157,13 @@ foreach cl $capacitances
 end
 
 * Each transient powers the block up from zero with vin ramped over 10 us and
-* pulses each condition's load once from 180 us on, after the slowest start-up. After each edge the deck
-* walks the response and records its extremes, each one only once the response has
-* turned back from it by 0.5% of the window's largest excursion, so neither
-* solver noise nor the step through the output resistance counts as one. The
-* damping ratio comes from the swing into the first and the second extreme of
-* the same sign, one period apart. A window ends where the next load change
-* begins.
+* pulses each condition's load once from 180 us on, after the slowest
+* start-up. After each edge the deck walks the response and records its
+* extremes, each one only once the response has turned back from it by 0.5% of
+* the window's largest excursion, so neither solver noise nor the step through
+* the output resistance counts as one. The damping ratio comes from the swing
+* into the first and the second extreme of the same sign, one period apart. A
+* window ends where the next load change begins.
 alter gload gain = 0
 alter vin ac = 0
 let top = supply_voltage
