@@ -284,14 +284,8 @@ foreach cl $capacitances
     let ring_pm = ringing[n]
     let gbw_khz = bandwidths[n] / 1000
     * a drifting start is read only where the ringing does not decay anyway
-    let decays = (ring_found[n] eq 0) or (ring_pm gt 0)
-    if valid[n] and settled[n] and drifting[n] and decays
-      echo "IL $il A, C_L $cl F: vout had not settled before the pulse, no margin"
-      echo "pm_deg = unmeasured"
-      echo "gbw_khz = unmeasured"
-      echo "probe_pm_deg = unmeasured"
-    end
-    if valid[n] and settled[n] and ((drifting[n] eq 0) or (decays eq 0))
+    let undamped = ring_found[n] and (ring_pm eq 0)
+    if valid[n] and settled[n] and ((drifting[n] eq 0) or undamped)
       if ring_found[n] and (ring_pm lt probe_pm_deg)
         let pm_deg = ring_pm
         echo "IL $il A, C_L $cl F: pm_deg from the ring-down, $&ring_pm degrees, the probe reads $&probe_pm_deg"
@@ -300,15 +294,19 @@ foreach cl $capacitances
         echo "IL $il A, C_L $cl F: pm_deg from the probe, $&probe_pm_deg degrees"
       end
       print pm_deg gbw_khz probe_pm_deg
-    end
-    if (valid[n] eq 0) or (settled[n] eq 0)
-      if settled[n] and ring_found[n] and (ring_pm eq 0)
-        echo "IL $il A, C_L $cl F: no operating point for the probe, and the ring-down does not decay"
-        let pm_deg = 0
-        print pm_deg
-      else
-        echo "IL $il A, C_L $cl F: no valid operating point or transient, no margin"
+    else
+      if valid[n] and settled[n]
+        echo "IL $il A, C_L $cl F: vout had not settled before the pulse, no margin"
         echo "pm_deg = unmeasured"
+      else
+        if settled[n] and undamped
+          echo "IL $il A, C_L $cl F: no operating point for the probe, and the ring-down does not decay"
+          let pm_deg = 0
+          print pm_deg
+        else
+          echo "IL $il A, C_L $cl F: no valid operating point or transient, no margin"
+          echo "pm_deg = unmeasured"
+        end
       end
       echo "gbw_khz = unmeasured"
       echo "probe_pm_deg = unmeasured"

@@ -182,32 +182,39 @@ test ngspice-5.1 {a run's deck asks for KLU, and ngspice uses it} -body {
         [regexp {Using KLU} [slurp [file join $folder run.log]]]
 } -result {{.options klu} 1}
 
-test ngspice-5.2 {the loop bench's name keeps ngspice's default solver} -body {
-    set loop [file join $work loop_name loop.sp]
-    file mkdir [file dirname $loop]
-    file copy -force [file join $cases ngspice_divider.sp] $loop
-    set folder [file join $work loop_solver]
-    ldosizer::ngspice::run $loop $folder
-    list [regexp -line {^\.options} [slurp [file join $folder loop.sp]]] \
-        [regexp {Using KLU} [slurp [file join $folder run.log]]]
-} -result {0 0}
+test ngspice-5.2 {a deck that asks for Sparse keeps it after the KLU line} -body {
+    if {![regsub {\n\.end\s*$} [slurp [file join $cases ngspice_divider.sp]] "\n.options sparse\n.end\n" text]} {
+        error "the divider case has no .end line"
+    }
+    set deck [spill [file join $work sparse.sp] $text]
+    set folder [file join $work sparse]
+    ldosizer::ngspice::run $deck $folder
+    set log [slurp [file join $folder run.log]]
+    list [regexp {Using SPARSE} $log] [regexp {Using KLU} $log]
+} -result {1 0}
 
-test ngspice-5.3 {a deck with a pole-zero analysis keeps the default solver, which has one} -body {
-    set deck [spill [file join $work poles.sp] {one pole of an rc
+proc pole_deck {name options} {
+    spill [file join $::work $name.sp] "one pole of an rc
 v1 a 0 dc 0 ac 1
 r1 a b 1k
 c1 b 0 1n
+$options
 .control
 pz a 0 b 0 vol pol
 let pole_hz = abs(real(pole(1))) / (2 * pi)
 print pole_hz
 .endc
 .end
-}]
-    set folder [file join $work poles]
-    set figures [ldosizer::ngspice::run $deck $folder -figures pole_hz]
-    list [regexp -line {^\.options} [slurp [file join $folder poles.sp]]] \
-        [expr {abs([lindex [dict get $figures pole_hz] 0] / 159154.9 - 1) < 1e-3}]
-} -result {0 1}
+"
+}
+
+test ngspice-5.3 {a pole-zero analysis runs in a deck that asks for Sparse} -body {
+    set figures [ldosizer::ngspice::run [pole_deck poles {.options sparse}] [file join $work poles] -figures pole_hz]
+    expr {abs([lindex [dict get $figures pole_hz] 0] / 159154.9 - 1) < 1e-3}
+} -result 1
+
+test ngspice-5.4 {a pole-zero analysis under KLU fails the run} -body {
+    ldosizer::ngspice::run [pole_deck poles_klu {}] [file join $work poles_klu] -figures pole_hz
+} -returnCodes error -match glob -result {*poles_klu.sp: ngspice*}
 
 cleanupTests

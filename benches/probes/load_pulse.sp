@@ -9,6 +9,8 @@ load pulse of 1% on the block, with res_xhigh_po made linear
 .include cells/ldo_compensation.spice
 .include cells/ldo_pass.spice
 .include cells/ldo_divider.spice
+* this probe of the loop was not compared with KLU, so it keeps Sparse 1.3
+.options sparse
 .param vdd=2.0
 .param load=1m
 .param step=10u

@@ -30,11 +30,11 @@ vin vin 0 pwl(0 0 10u {vdd})
 set steps = ( 2u 1.4u 1u )
 let valid = 0
 foreach step $steps
-  tran 0.1u 120u 0 $step uic
-  meas tran rest_vout find v(vout) at=120u
-  meas tran rest_vin find v(vin) at=120u
-  meas tran rest_fb find v(xldo.fb) at=120u
-  meas tran rest_iq find i(vin) at=120u
+  tran 0.1u 200u 0 $step uic
+  meas tran rest_vout find v(vout) at=200u
+  meas tran rest_vin find v(vin) at=200u
+  meas tran rest_fb find v(xldo.fb) at=200u
+  meas tran rest_iq find i(vin) at=200u
   let valid = (rest_vout ge 1) and (rest_vout le rest_vin) and (rest_fb ge 0) and (rest_fb le rest_vout) and (-rest_iq ge 0) and (-rest_iq le 1m)
   if valid
     break
@@ -42,9 +42,9 @@ foreach step $steps
   echo "the run with a $step step reached a false solution"
 end
 
-meas tran rest_mo1 find @m.xldo.xtrec.xmo1.msky130_fd_pr__nfet_g5v0d10v5[id] at=120u
-meas tran rest_mu1 find @m.xldo.xtrec.xmu1.msky130_fd_pr__pfet_g5v0d10v5[id] at=120u
-meas tran rest_mu1r find @m.xldo.xtrec.xmu1r.msky130_fd_pr__pfet_g5v0d10v5[id] at=120u
+meas tran rest_mo1 find @m.xldo.xtrec.xmo1.msky130_fd_pr__nfet_g5v0d10v5[id] at=200u
+meas tran rest_mu1 find @m.xldo.xtrec.xmu1.msky130_fd_pr__pfet_g5v0d10v5[id] at=200u
+meas tran rest_mu1r find @m.xldo.xtrec.xmu1r.msky130_fd_pr__pfet_g5v0d10v5[id] at=200u
 if valid
   let mo1_ua = abs(rest_mo1) * 1e6
   let mu1_ua = abs(rest_mu1) * 1e6

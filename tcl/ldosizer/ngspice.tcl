@@ -3,14 +3,10 @@ namespace eval ldosizer::ngspice {
 
     variable program ngspice
 
-    # the sparse solver that signoff's runs use, which gave the same sizes and
-    # dc figures as ngspice's default solver (doc/runtime.md)
+    # KLU, as in signoff's runs; it gave the same sizes and dc figures as
+    # ngspice's default Sparse 1.3 (doc/runtime.md). A deck that needs Sparse
+    # says `.options sparse`, which ngspice takes after this line.
     variable solver klu
-
-    # Decks that keep ngspice's default solver. The loop bench's Tian probe at
-    # IL 1 mA, C_L 100 pF starts from the end of a transient in which the
-    # block oscillates, and its figures there moved with the solver.
-    variable default_solver_decks {loop.sp load_pulse.sp}
 
     # lines of ngspice's output that mean the run or one of its measures failed,
     # although ngspice still exits 0 in batch mode
@@ -181,7 +177,6 @@ proc ldosizer::ngspice::run {deck folder args} {
     variable program
     variable failures
     variable solver
-    variable default_solver_decks
 
     set figures {}
     if {[dict exists $args -figures]} {
@@ -194,9 +189,7 @@ proc ldosizer::ngspice::run {deck folder args} {
         dict unset args -unmeasured
     }
     set text [prepare $deck {*}$args]
-    # ngspice has no pole-zero analysis with KLU
-    set poles [regexp -nocase -line {^\s*\.?pz\s} $text]
-    if {$solver ne "" && [file tail $deck] ni $default_solver_decks && !$poles} {
+    if {$solver ne ""} {
         set lines [split $text \n]
         set text [join [linsert $lines 1 ".options $solver"] \n]
     }

@@ -502,6 +502,7 @@ proc ldosizer::verify::unjudged_table {unjudged} {
 }
 
 proc ldosizer::verify::report {hand simulated} {
+    variable resting_figures
     set lines [list "dc bench at tt, 27 C, VIN = 2.0 V, beside the hand calculation" ""]
     lappend lines [format "%-24s %12s %12s %10s" figure hand simulated difference]
     foreach {label key figure unit scale} {
@@ -519,7 +520,7 @@ proc ldosizer::verify::report {hand simulated} {
         lappend lines [format "%-24s %12.6g %s" $name [dict get $simulated $name] $unit]
     }
     lappend lines "" "resting currents by benches/probes/resting_currents.sp, schematic only"
-    foreach name {mo1_ua mu1_ua mu1r_ua} {
+    foreach name $resting_figures {
         lappend lines [format "%-24s %12.6g %s" $name [dict get $simulated $name] uA]
     }
     return [join $lines \n]

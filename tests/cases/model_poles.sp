@@ -2,6 +2,9 @@ natural frequencies of a small-signal network of seven capacitors with its cut c
 .include build/tests/model/poles/network.cir
 vcut sense out 0
 
+* ngspice has no pole-zero analysis with KLU
+.options sparse
+
 .control
 set num_threads=1
 pz v2 0 out 0 cur pol

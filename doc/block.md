@@ -76,7 +76,7 @@ benches/dc.sp powers the block up in one transient and reads every figure where 
 | load_reg_mv_per_ma | (vout_max_v - vout_min_v) / 20 mA |
 | line_reg_mv_per_v | change of vout at 20 mA from VIN = 2.0 to 3.0 V |
 
-The bench reads only what an extracted block keeps. These are the port voltages, the vin current, the divider current at sense through a 0 V source, the current returned through vss, and the two labelled nets gate and og. The resting drain currents of MO1, MU1 and MU1R (mo1_ua, mu1_ua, mu1r_ua) need the devices by their schematic names, which an extracted netlist renumbers. benches/probes/resting_currents.sp reads them at 120 us after the same power-up on the schematic, and `bin/ldo-sizer verify` prints them from there. No row of the specification names them.
+The bench reads only what an extracted block keeps. These are the port voltages, the vin current, the divider current at sense through a 0 V source, the current returned through vss, and the two labelled nets gate and og. The resting drain currents of MO1, MU1 and MU1R (mo1_ua, mu1_ua, mu1r_ua) need the devices by their schematic names, which an extracted netlist renumbers. benches/probes/resting_currents.sp reads them at 200 us, the end of the same rest, on the schematic, and `bin/ldo-sizer verify` prints them from there. No row of the specification names them.
 
 The transient uses Gear integration with a truncation tolerance of 1 (`.options method=gear trtol=1`) and a step of at most 2 us. The truncation error keeps the step short at each edge and through an oscillation, and lets it grow to 2 us in a settled hold. The trapezoidal rule was tried first. At a step of 1 us it left a ripple of 3 mV peak to peak in vout at rest at VIN = 3.0 V that did not decay. At 0.5 us a ring near 2 MHz at 1 mA, which dies within 25 us in sample 1 at tt, 27 C, still rang at 4 mV peak to peak 36 us after the load reached 1 mA. Gear damps what its step does not resolve. Samples at ss, -40 C that oscillate at 1 mA keep their oscillation and stay unmeasured, but one whose slow ring outlasts a hold and one that breaks into oscillation only at a fine step print figures (doc/runtime.md). The bench does not judge the loop's stability, which the loop bench holds.
 

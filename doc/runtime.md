@@ -213,4 +213,4 @@ The shortened bench takes a quarter of the time points, at about 3.2 Newton iter
 
 ### The tool's own runs
 
-tcl/ldosizer/ngspice.tcl adds `.options klu` to every deck that the tool runs, except benches/loop.sp and benches/probes/load_pulse.sp. In a copy of commit 942c345 with these changes, the twelve gm/ID tables built with KLU differ from those of the default solver by at most 5e-5 of a value, in weak inversion, and `bin/ldo-sizer size design/ldo.tcl` wrote the committed sizes from either set with either solver. `bin/ldo-sizer verify design/ldo.sizes.tcl` printed the same report with both solvers except the GBW of benches/probes/uncompensated_loop.sp, 2237.2 kHz with KLU against 2236.9 kHz. Both runs exited 1 for the misses of the model against the probe that signoff/pending lists. With KLU for benches/loop.sp as well, its Tian probe at IL 1 mA, C_L 100 pF moved from 254.7 kHz and 105.0 degrees to 512.7 kHz and 133.7 degrees, because the probe starts from the end of a transient in which the block oscillates, so that deck keeps the default solver. benches/probes/load_pulse.sp pulses the same loop and was not compared, so it keeps the default solver as well. The sizer took 7.0 to 10.4 s with KLU and 6.3 to 7.4 s without, since its decks are small.
+tcl/ldosizer/ngspice.tcl adds `.options klu` to every deck that the tool runs. benches/loop.sp, benches/probes/load_pulse.sp and the pole-zero deck of the model's tests ask for `.options sparse` themselves, which ngspice takes after that line, as it does after signoff's. In a copy of commit 942c345 with these changes, the twelve gm/ID tables built with KLU differ from those of the default solver by at most 5e-5 of a value, in weak inversion, and `bin/ldo-sizer size design/ldo.tcl` wrote the committed sizes from either set with either solver. `bin/ldo-sizer verify design/ldo.sizes.tcl` printed the same report with both solvers except the GBW of benches/probes/uncompensated_loop.sp, 2237.2 kHz with KLU against 2236.9 kHz. Both runs exited 1 for the misses of the model against the probe that signoff/pending lists. With KLU for benches/loop.sp as well, its Tian probe at IL 1 mA, C_L 100 pF moved from 254.7 kHz and 105.0 degrees to 512.7 kHz and 133.7 degrees, because the probe starts from the end of a transient in which the block oscillates, so that deck keeps the default solver. benches/probes/load_pulse.sp pulses the same loop and was not compared, so it keeps the default solver as well. The sizer took 7.0 to 10.4 s with KLU and 6.3 to 7.4 s without, since its decks are small.
