@@ -33,13 +33,13 @@ First review
      - high
      - V_P and V_N come from diode-connected replicas of MU1 and MO1 shifted 100 to 150 mV toward cut-off, so each rests near 50 nA at every corner.
      - load_step with and without C_D2 at tt, 27 C and sf, -40 C, and the MO1 and MU3 currents printed by the dc bench at 125 C.
-     - the resting currents only (build:bench_load_step, build:layout_trec). The dc bench prints MO1, MU1 and MU1R at every corner. In the signoff run of doc/block.md MO1 rests at 0.068 to 0.111 uA (0.105 uA at sf, 125 C) and MU1 at 0.048 to 0.073 uA, so the replica biases hold each near the planned 50 nA. MU3 carries MU1's excess over MU1R, which the bench does not print.
+     - yes, on the schematic (build:layout_trec). ``tclsh benches/probes/trec_variants.tcl`` runs the load step bench with and without C_D2 at tt, 27 C and sf, -40 C, VIN 2.0 and 3.0 V. Without C_D2 the undershoot is 2.46 to 2.65 V, with it 0.22 to 0.63 V, so the undershoot path works cold, although the row is not met (doc/transient.md). The dc bench prints MO1, MU1 and MU1R at every corner. In the signoff run of doc/block.md MO1 rests at 0.068 to 0.111 uA (0.105 uA at sf, 125 C) and MU1 at 0.048 to 0.073 uA, so the replica biases hold each near the planned 50 nA. MU3 carries MU1's excess over MU1R, which the bench does not print.
    * - 4
      - After a long 20 mA load is released, C_D1 holds MO1 on for the gigaohm time constant of its gate, and tens of microamps flow from vin long after the edge. The dc bench cannot see this.
      - high
      - Every quasi-floating gate returns within 10 us, and the load_step bench measures the vin current 30 to 40 us after a release, judged by the binding row iq_after_release.
      - The iq_after_release row at every corner.
-     - no (ldo:spec:iq_after_release, build:bench_load_step)
+     - yes, on the schematic (ldo:spec:iq_after_release until the block is extracted). benches/load_step.sp prints iq_release_ua at every corner and both supplies, 12.0 to 25.8 uA, under the 30 uA limit (doc/transient.md).
    * - 5
      - A separate output pole 1/(R3 C3) in the equation model counts the output node twice, since C_CB already splits it, and shows a margin near zero where the paper reports at least 53 degrees.
      - high
@@ -88,13 +88,13 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
    * - 1
      - A fast rise of vin with MU1's gate tied to vout through C_D2 raises MU1's VSG by most of the step, so the undershoot path turns on and drives vout up toward vin.
      - The undershoot path must not respond to vin. MU1's current is compared with that of a copy whose coupling capacitor goes to vss, so a vin step cancels.
-     - A vin_step bench raises vin from 2.0 to 3.0 V in 1 us at IL = 0 and prints an overshoot judged against the 200 mV limit.
-     - no (miss:review2_vin_step)
+     - benches/line_step.sp raises vin from 2.0 to 3.0 V in 1 us at IL = 0 and 20 mA and prints the overshoot judged by line_step_overshoot, and benches/probes/trec_variants.tcl runs it without MU1R at tt, 27 C.
+     - the bench, yes. The case is not fixed: vout follows vin to 3.0 V on the rise at IL = 0 at every corner, because the pass gate does not follow vin. Without MU1R the rise at 20 mA overshoots by 347 mV against 184 mV (miss:review2_vin_step, doc/transient.md)
    * - 2
      - After a 2 us load pulse, C_D1 has pulled MO1's gate about 1 V below V_N, and the gate has not recovered by the release, so the overshoot path is off when it is needed.
      - MO1's gate must not fall appreciably below V_N, for instance by a follower clamp.
      - The load_step bench adds a release 2 us after reaching 20 mA and prints overshoot_mv for it, judged by the overshoot row.
-     - no (miss:review2_short_pulse)
+     - the bench, yes. The case is not fixed: both releases carry vout to vin at every corner, and removing the clamp changes no figure by more than 2 mV (miss:review2_short_pulse, doc/transient.md)
    * - 3
      - The probe at sense breaks only the divider path. An unstable inner loop through C_CB or C_D2 puts right-half-plane poles in the return ratio, and a margin above 45 degrees then proves nothing. The only binding transient runs at C_L = 100 pF.
      - The model counts the right-half-plane zeros of det Y(s) with the cut open and closed and marks a condition with any as unstable, whatever its margin. The loop bench also applies a small load-current pulse in a transient at each of its six conditions and prints pm_deg as 0 where the ringing does not decay.
@@ -104,7 +104,7 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
      - Two diode-connected pfet_g5v0d10v5 in series cannot give the 10 us return time with 0.8 pF, which needs at most 12.5 MOhm.
      - Each R_QFG is a res_xhigh_po resistor of about 6 MOhm, and the time constant of every quasi-floating gate stays between 3 us, so that a 1 us edge still couples more than 85%, and 10 us at every corner.
      - ``tclsh benches/probes/pseudo_resistor.tcl`` gave 2.0 GOhm at fs, 125 C and 4.7 TOhm at tt, 27 C for W = 0.42 um, L = 0.5 um, and more for L = 4 um, time constants of 1.6 ms to 4 s. The sizer sizes each R_QFG in res_xhigh_po for the middle of the window, 905 um and 6.64 MOhm, which gives 5.68 to 5.73 us at tt, 27 C and 3.41 to 8.78 us over both res corners and both temperature ends with the coefficients applied by hand, and it refuses a time constant just outside 3 or 10 us at each of them (size-3.2 to size-3.9). The load_step bench measures the time constant.
-     - the probe and the sizer's window (miss:review2_pseudo_resistor until load_step measures it)
+     - the probe, the sizer's window and the bench. benches/load_step.sp reads MO1's gate returning in 4.3 to 17.9 us over the corners, above 10 us at 8 runs at VIN 3.0 V where the pass gate is still rising after the release (miss:review2_pseudo_resistor)
 
 Review of the changes
 ---------------------
@@ -134,7 +134,7 @@ Each finding was checked against the kit before the architecture changed. None o
      - Under a layout fault signoff probes only nets labelled in the top cell, so a bench that reads the pass gate or MO1's gate loses its run and the fault is never caught.
      - Every inner net that a bench reads is labelled on metal in the top cell.
      - The pass device W halved and C_D2 removed faults, which must fail their rows and not crash.
-     - the W halved fault on the schematic, caught by the dropout row at 1.7569 V, sf, 125 C (build:layout_top, build:fault_cd2_removed). The dc bench reads the pass gate and fb, which the top cell must label.
+     - the W halved fault on the schematic, caught by the dropout row at 1.7569 V, sf, 125 C (build:layout_top, build:fault_cd2_removed). The dc, load step and line step benches read the pass gate and MO1's gate, which doc/layout.md lists as nets that the top cell must label.
    * - 4
      - The CI estimate came to about 65 minutes, with 7.7 s of model loading in each of 310 runs.
      - Decks read the corner's model files as ``.include`` lines, each bench holds its analysis to a share, and doc/runtime.md records the seconds after each bench.
@@ -144,4 +144,4 @@ Each finding was checked against the kit before the architecture changed. None o
      - A 1 V vin step gives MU1 and MU1R about 50 uA each, and the mismatch of a 3/0.5 um pair leaves a residual that MU3 doubles against the pass gate.
      - MU1 and MU1R are 12/2 um in common centroid, and the binding row line_step_overshoot_mc takes 10 samples in CI.
      - The line_step_overshoot_mc row.
-     - no (ldo:spec:line_step_overshoot_mc, build:layout_trec)
+     - the row, on the schematic. It runs 10 samples and fails at 1206.5 mV, as the corners without mismatch do (ldo:spec:line_step_overshoot_mc/schematic, build:layout_trec)

@@ -2,6 +2,17 @@
 
 The cells are drawn by Magic Tcl scripts in layout/ from design/ldo.sizes.tcl. `make layout` runs each script in batch and writes build/gds/CELL.gds. Devices come from Magic's generators for the kit, and everything else is painted.
 
+## Nets that the benches read
+
+Under a layout fault signoff can probe only the nets that the top cell labels, and a bench that reads a missing net loses its run with every figure in it. The top cell `ldo` must therefore label these inner nets on metal, beside its five ports.
+
+| Net | Node in the schematic | Read by |
+|---|---|---|
+| pass gate | xldo.gate | benches/dc.sp, benches/load_step.sp, benches/load_step_fast.sp, benches/line_step.sp, benches/startup.sp |
+| MO1's gate | xldo.xtrec.og | benches/dc.sp, benches/load_step.sp, benches/load_step_fast.sp, benches/line_step.sp |
+
+A bench that reads another inner net adds it to this table, and the top cell's script labels it.
+
 ## ldo_pass
 
 The pass device MP is a sky130_fd_pr__pfet_g5v0d10v5 of 144 fingers, each 20 um wide and 0.5 um long, 2.88 mm in all. The fingers stand in two rows of 72 with shared source and drain strips, which gives an array of 58 by 42 um and a cell of 66.0 by 47.8 um. One row would be 115 by 20 um and three rows 38 by 64 um. The second row is mirrored, so the drain halves of both rows meet under one vout strap in the middle of the array and the source halves lie under two vin straps at the outer edges.
