@@ -115,7 +115,9 @@ foreach load $loads
     echo "fall at IL $load A:"
     print overshoot_mv undershoot_mv
   else
-    echo "no valid start at IL $load A, no figures"
+    echo "no valid start at IL $load A, no figures for the rise and the fall"
+    echo "overshoot_mv = unmeasured"
+    echo "undershoot_mv = unmeasured"
     echo "overshoot_mv = unmeasured"
     echo "undershoot_mv = unmeasured"
   end

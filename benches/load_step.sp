@@ -138,6 +138,7 @@ if valid
   * which vout stays within 1% of the level it settles to. The holds after the
   * first step and the second release last 2 us, too short to show it.
   let points = length(time)
+  let index = vector(points)
   let spans = vector(4)
   let spans[0] = a
   let spans[1] = c
@@ -152,33 +153,17 @@ if valid
     let closing = spans[2 * n + 1]
     let final = finals[n]
     let deviation = abs(v(vout) - final) - 0.01 * final
-    let k = points - 1
-    while time[k] gt closing
-      let k = k - 1
-    end
-    if deviation[k] gt 0
+    let last = vecmax(index * (time le closing))
+    let outside = (time ge opening) * (time le closing) * (deviation gt 0)
+    if deviation[last] gt 0
       echo "the edge at $&opening s has not settled within 1% by $&closing s"
       echo "settle_us = unmeasured"
     else
       let settle_us = 0
-      let searching = 1
-      while searching
-        let previous = k - 1
-        if previous lt 0
-          let searching = 0
-        else
-          if time[previous] lt opening
-            let searching = 0
-          else
-            if deviation[previous] gt 0
-              let x = deviation[previous] / (deviation[previous] - deviation[k])
-              let settle_us = (time[previous] + x * (time[k] - time[previous]) - opening) * 1e6
-              let searching = 0
-            else
-              let k = previous
-            end
-          end
-        end
+      if vecmax(outside) gt 0
+        let k = vecmax(index * outside)
+        let x = deviation[k] / (deviation[k] - deviation[k + 1])
+        let settle_us = (time[k] + x * (time[k + 1] - time[k]) - opening) * 1e6
       end
       print settle_us
     end
@@ -194,32 +179,20 @@ if valid
   * MO1's gate after the first release: the time from its peak until its
   * excess over the full-load level falls to 37%
   let excess = v(xldo.xtrec.og) - og_full
-  let k = 0
-  while time[k] lt a
-    let k = k + 1
-  end
-  let peak = 0
-  let peak_index = k
-  while (k lt points) and (time[k] le c)
-    if excess[k] gt peak
-      let peak = excess[k]
-      let peak_index = k
-    end
-    let k = k + 1
-  end
+  let span = (time ge a) * (time le c)
+  let peak = vecmax(excess * span)
   if peak lt 10m
     echo "MO1's gate rose by $&peak V after the first release, too little to time"
     echo "qfg_tau_us = unmeasured"
   else
     let target = 0.37 * peak
-    let k = peak_index
-    while (k lt points) and (time[k] le c) and (excess[k] gt target)
-      let k = k + 1
-    end
-    if (k ge points) or (time[k] gt c)
+    let peak_index = vecmin(index + points * (1 - span * (excess ge peak)))
+    let after = span * (index gt peak_index) * (excess le target)
+    if vecmax(after) eq 0
       echo "MO1's gate stays above 37% of its $&peak V excess until the step"
       echo "qfg_tau_us = unmeasured"
     else
+      let k = vecmin(index + points * (1 - after))
       let x = (excess[k - 1] - target) / (excess[k - 1] - excess[k])
       let qfg_tau_us = (time[k - 1] + x * (time[k] - time[k - 1]) - time[peak_index]) * 1e6
       print qfg_tau_us
