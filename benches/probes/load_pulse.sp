@@ -1,4 +1,4 @@
-load pulse of 1% on the block, with res_xhigh_po made linear
+load pulse of 1% on the block with C_L, with res_xhigh_po made linear
 .include benches/probes/linear_resistors.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ldo.spice
@@ -14,11 +14,13 @@ load pulse of 1% on the block, with res_xhigh_po made linear
 .param vdd=2.0
 .param load=1m
 .param step=10u
+.param cload=0
 .temp 27
 
 xldo vin vout vout vref 0 ldo
 vin vin 0 {vdd}
 vref vref 0 1.2
+cload vout 0 {cload}
 iload vout 0 pulse({load} {load+step} 5u 0.1u 0.1u 20u 100u)
 
 .control
