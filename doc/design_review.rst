@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews of the block's architecture looked for failing cases before any circuit was simulated. The first, "Design review of the plan", had nine findings, and the architecture carries a fix for each. The second added four cases, which are entered here where they hold. The third, "Review of the changes", had five findings on the changed architecture. The tables follow each finding to its fix and to the test or run that shows it. "Exists" says whether that test or run is in the project now.
+Three reviews of the block's architecture looked for failing cases before any circuit was simulated. The first, "Design review of the plan", had nine findings, and the architecture carries a fix for each. The second added four cases, which are entered here where they hold. The third, "Review of the changes", had five findings on the changed architecture. Two more reviews followed the block's first netlist. "Review of the as-built block" read the generated cells and ran decks on them, and "Review of the large-signal change" read the architecture's new section on the block in motion. Each had five findings. The tables follow each finding to its fix and to the test or run that shows it. "Exists" says whether that test or run is in the project now.
 
 First review
 ------------
@@ -89,7 +89,7 @@ All four cases hold against the architecture. Case 4 was shown by a probe simula
      - A fast rise of vin with MU1's gate tied to vout through C_D2 raises MU1's VSG by most of the step, so the undershoot path turns on and drives vout up toward vin.
      - The undershoot path must not respond to vin. MU1's current is compared with that of a copy whose coupling capacitor goes to vss, so a vin step cancels.
      - benches/line_step.sp raises vin from 2.0 to 3.0 V in 1 us at IL = 0 and 20 mA and prints the overshoot judged by line_step_overshoot, and benches/probes/trec_variants.tcl runs it without MU1R at tt, 27 C.
-     - the bench, yes. The case is not fixed: vout follows vin to 3.0 V on the rise at IL = 0 at every corner, because the pass gate does not follow vin. Without MU1R the rise at 20 mA overshoots by 347 mV against 184 mV (miss:review2_vin_step, doc/transient.md)
+     - the bench, yes. The case is not fixed: vout follows vin to 3.0 V on the rise at IL = 0 at every corner, because the pass gate does not follow vin. Without MU1R vout stays up to 347 mV high into the fall at IL = 0, against 184 mV, since MU1's current from the step is no longer cancelled (miss:review2_vin_step, doc/transient.md)
    * - 2
      - After a 2 us load pulse, C_D1 has pulled MO1's gate about 1 V below V_N, and the gate has not recovered by the release, so the overshoot path is off when it is needed.
      - MO1's gate must not fall appreciably below V_N, for instance by a follower clamp.
@@ -145,3 +145,94 @@ Each finding was checked against the kit before the architecture changed. None o
      - MU1 and MU1R are 12/2 um in common centroid, and the binding row line_step_overshoot_mc takes 10 samples in CI.
      - The line_step_overshoot_mc row.
      - the row, on the schematic. It runs 10 samples and fails at 1206.5 mV, as the corners without mismatch do (ldo:spec:line_step_overshoot_mc/schematic, build:layout_trec)
+
+Review of the as-built block
+----------------------------
+
+The findings were made on the cells of the dc bench's block, before the compensation of doc/loop.md, with C_CB into s5. The figures under "Exists" are those of the block as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - At IL = 1 mA, C_L = 100 pF a 10 uA load pulse starts an oscillation at 2.6 MHz that does not decay, while the Tian probe reads 111.7 degrees, because the loop through C_CB and the current buffer stays closed when the probe cuts sense. The pulse probe that approved the compensation had no load capacitor.
+     - blocking
+     - The loop bench pulses each condition with its own C_L and prints the lower of the probe's margin and the ring-down's. The compensation is tuned with that check in hand.
+     - The loop bench at every corner, a ringing check case with an inner loop that is unstable only with C_L, and the load pulse probe at C_L of 0 and 100 pF.
+     - yes, on the schematic. C_CB now goes into d1, and the loop bench's ring-down decays at every condition and corner, but the least margin is 30.3 degrees (ldo:spec:phase_margin/schematic). Test loop-3.1 holds an inner loop whose low margin shows only with C_L. ``tclsh benches/probes/load_pulses.tcl`` on commit 2839f25 lists one of 128 pulses still ringing, by 0.13 mV at sf, 125 C, VIN 2.0 V, IL 10 uA, C_L 100 pF (miss:load_pulse_ringing, doc/block.md)
+   * - 2
+     - A step of 0 to 20 mA in 1 us at C_L = 100 pF undershoots by 470 to 700 mV, because the pass gate needs 25 to 60 uA within about 100 ns and MU3 injects into a gate that the second stage holds through C_M.
+     - blocking
+     - A gate slew of at least 5 V/us, detectors sized from a gate charge budget, and the injection node chosen with the load step bench (architecture, Large-signal response).
+     - The undershoot row at every corner, with the options' figures in doc/transient.md.
+     - the bench, yes. The row is not met, 862.7 mV at ss, 125 C, VIN 2.0 V (ldo:spec:undershoot/schematic, doc/transient.md)
+   * - 3
+     - A release from 20 mA in 1 us carries vout to vin, because the pass gate rises at 0.2 V/us and MO1 follows the gate.
+     - blocking
+     - The same slew target, and an overshoot detector coupled to vout.
+     - The overshoot row at every corner.
+     - the bench, yes. The row is not met, vout reaches vin after every release (ldo:spec:overshoot/schematic, doc/transient.md)
+   * - 4
+     - A vin step from 2.0 to 3.0 V in 1 us carries vout to vin at IL = 0, and the step back drops it far below 1.8 V, because the pass gate is held by its capacitance to ground while the pass device's source moves.
+     - blocking
+     - C_FF from vin to the pass gate, sized with the line step bench.
+     - The line step rows at every corner, and the line step bench without MU1R.
+     - the bench, yes. The rows are not met, 1200.3 mV on the rise and 1472.5 mV on the fall (ldo:spec:line_step_overshoot/schematic, ldo:spec:line_step_undershoot/schematic, doc/transient.md)
+   * - 5
+     - At 125 C with the temperature coefficient of res_xhigh_po applied by hand, VIN 3.0 V, the block draws about 30 uA at every process corner and more with low resistors, while the corners show 27 C resistors.
+     - high
+     - R_B and the replica shift resistors become res_high_po, which ngspice simulates at temperature. The sizer adds the divider's hidden rise and holds iq at 125 C to 27 uA.
+     - The iq row at every corner, and the dc bench with scaled res_xhigh_po lengths at 125 C, including the low resistor corner.
+     - no. The dc bench on a copy of cells/ with every res_xhigh_po length multiplied by 0.78, on commit 2839f25 at 125 C and VIN 3.0 V, drew 29.4 to 30.8 uA over the five processes and 38.4 uA at tt with low resistors and capacitors (miss:asbuilt_iq_125c)
+
+Review of the large-signal change
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - On a release the first stage gives at most twice its resting current, since its source node follows the higher input, and the current of C_CC reaches v1 through M6, so the gate slews at I/(C_M + C_CC). 5 V/us from the first stage would put iq over 30 uA.
+     - blocks a binding row
+     - The slew current comes from the detectors. The first stage stays class A and may take the two-follower form where the bench shows that it helps the release.
+     - Step 10's slew figure against a hand calculation and a transient of the gate node, and the overshoot row at every corner.
+     - the overshoot row, on the schematic, not met (ldo:spec:overshoot/schematic). Step 10 is not built
+   * - 2
+     - An inner loop with a damping ratio of 0.1, about 11 degrees, rings down to half within about one period, so a test of halving within a few periods passes it.
+     - risks a binding row
+     - pm_deg is the lower of the probe's margin and the margin of a second-order loop with the damping measured from two successive peaks of the same sign.
+     - The loop bench's ringing test on networks of known damping, one near 0.1, and the phase margin row at every corner.
+     - yes. Tests loop-2.1 to loop-2.5 hold the ring-down margin to networks of known damping, the lightest at 0.1, and the phase margin row runs at every corner on the schematic (doc/loop.md)
+   * - 3
+     - A detector resting at 50 nA gains less from a 150 mV swing at 125 C than at 27 C, 1.14 uA against 3.1 uA, so a 1:8 mirror into v1 gives 9.1 uA where 14.6 uA is needed with C_M = 3.24 pF.
+     - risks a binding row
+     - Detectors are sized at 125 C and the slow corner, with C_M + C_CC near 2 pF or a larger resting current or swing.
+     - Step 10's detector figure at 125 C against an operating point, and the undershoot and overshoot rows at 125 C.
+     - the rows, on the schematic, not met, the undershoot worst at 125 C (ldo:spec:undershoot/schematic). Step 10 is not built
+   * - 4
+     - With detectors into v1 through 1:8, the residual of MU1 against MU1R on a 1 V/us vin step has a sigma of 0.5 to 0.63 uA before the mirror, and 4 to 5 uA after it, over the 1.4 uA that the first stage sinks.
+     - risks a binding row
+     - Step 10 computes three sigma of the residual at the mirror output on a line step and holds it under the first stage's sink current.
+     - line_step_overshoot_mc, and step 10's residual figure against a mismatch run of the pair.
+     - the row, on the schematic, over 10 samples, not met at 1206.5 mV since no sample keeps vout from vin (ldo:spec:line_step_overshoot_mc/schematic). Step 10 is not built
+   * - 5
+     - With C_FF and MO1 still coupled to the pass gate, a rising vin step lifts the gate and, through C_D1, MO1's gate about 0.7 V over its threshold, and MO1 discharges vout.
+     - risks a binding row
+     - MO1 coupled to the pass gate is not combined with C_FF. With C_FF every overshoot device is coupled to vout.
+     - line_step_undershoot at every corner.
+     - the row runs at every corner on the schematic. The line step bench prints the undershoot of the rise as well as of the fall, so a rise that pulls vout down is judged. The block has no C_FF yet, and a rise pulls vout down by up to 60 mV at IL = 0 and 92 mV at 20 mA, at 125 C (doc/transient.md)
+

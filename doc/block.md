@@ -57,7 +57,15 @@ M16 (16/1 um) drives the pass gate from v1 through the cascode M14 (four units o
 
 C_CB (22 units, 17.9 pF) runs from vout to d1, the drain of M1 and source of the cascode M3. R_CC with C_CC (4 units) runs from the pass gate to s6, the source of M6. R_M with C_M (20 units) runs from v1 to the pass gate. R_CC and R_M are res_high_po, 30.1 and 39.9 um of the 0.35 um body, where the architecture names res_xhigh_po. The res_xhigh_po model's body resistance falls with the voltage across it and turns negative some hundred volts across a short resistor, and ngspice settled on such false solutions with R_CC at -28 kV during a supply ramp. A resistor that carries no dc current is where this happened, and res_high_po has no voltage term. Its model also applies its temperature coefficients, which ngspice drops for res_xhigh_po.
 
-The reference paper and the architecture take C_CB into the source of M5. There the current buffer's input is the diode loop of M5 and M7, which C_CB turns into a parallel resonance, and the block rang without decay at IL = 1 mA, C_L = 100 pF at every corner. Into the source of M3 the current of C_CB still reaches v1 through the mirror M7 and M8, inverted as before, but no longer loads that loop. doc/loop.md gives the runs that chose the connection and the values, and what they still miss. The probes benches/probes/load_pulse.sp and benches/probes/tian_probe.sp, which chose the earlier values without a load capacitor, replace each res_xhigh_po by a linear resistor of its tt value (benches/probes/linear_resistors.spice), which keeps ngspice off the false solutions described below.
+The reference paper and the architecture take C_CB into the source of M5. There the current buffer's input is the diode loop of M5 and M7, which C_CB turns into a parallel resonance, and the block rang without decay at IL = 1 mA, C_L = 100 pF at every corner. Into the source of M3 the current of C_CB still reaches v1 through the mirror M7 and M8, inverted as before, but no longer loads that loop. doc/loop.md gives the runs that chose the connection and the values, and what they still miss. The probes benches/probes/load_pulse.sp and benches/probes/tian_probe.sp, which chose the earlier values without a load capacitor, replace each res_xhigh_po by a linear resistor of its tt value (benches/probes/linear_resistors.spice), which keeps ngspice off the false solutions described below. The first of them now pulses every load with C_L of 0 and of 100 pF.
+
+`tclsh benches/probes/load_pulses.tcl` on commit 2839f25 pulsed the load by 1% (10 uA at 10 uA) at tt, 27 C, at ss, fs and sf, -40 C, at ff, fs and sf, 125 C and at ff, -40 C, at VIN 2.0 and 3.0 V, IL 10 uA, 1, 5 and 20 mA and both capacitances, 128 runs. It lists a run as ringing where vout still spans more than 0.1 mV from 25 to 35 us after the pulse ends. One run rings.
+
+| Corner | VIN | IL | C_L | Span 25 to 35 us after the pulse |
+|---|---|---|---|---|
+| sf, 125 C | 2.0 V | 10 uA | 100 pF | 0.130 mV |
+
+The next largest span of the other 127 runs is 0.048 mV. At tt, 27 C, VIN 3.0 V, IL = 1 mA, C_L = 100 pF, where the block of the first netlist rang at 77 mV peak to peak without decay, no ringing is left. Its span from 10 to 20 us after the pulse starts is 1.37 mV, ten times the late one, so the run decays slowly rather than oscillates. The loop bench reads 31 to 46 degrees at IL = 0 and C_L = 100 pF when hot (doc/loop.md).
 
 ### Transient enhancement
 

@@ -176,12 +176,12 @@ Without C_D2 nothing moves the pass gate within the edge, and 20 mA drawn from 1
 
 | Cells | Rise at IL = 0 | Fall at IL = 0 | Rise at 20 mA | Fall at 20 mA |
 |---|---|---|---|---|
-| committed, overshoot | 1200.1 mV | 0 | 183.9 mV | 313.5 mV |
+| committed, overshoot | 1200.1 mV | 183.9 mV | 1116.2 mV | 313.5 mV |
 | committed, undershoot | 0 | 214.8 mV | 0 | 1085.8 mV |
-| without MU1R, overshoot | 1200.1 mV | 0 | 347.3 mV | 395.0 mV |
+| without MU1R, overshoot | 1200.1 mV | 347.3 mV | 1116.2 mV | 395.0 mV |
 | without MU1R, undershoot | 0 | 116.2 mV | 0 | 1035.5 mV |
 
-The table above runs at tt, 27 C. Without MU1R the rise at 20 mA overshoots by 347 mV against 184 mV, so the replica does cancel part of the vin step through MU1. At IL = 0 vout reaches vin either way, because the pass gate does not follow vin (second review, case 1, still open).
+The table above runs at tt, 27 C. The rises carry vout to vin with or without MU1R, because the pass gate does not follow vin (second review, case 1, still open), so the replica's effect shows only after the fall. Without MU1R the window of the fall at IL = 0 finds vout up to 347 mV above its level, against 184 mV, because MU1's current from the vin step is no longer cancelled and MU3 keeps pulling the pass gate down. tests/faults/mu1r_drain_vin.patch, which ties MU1R's drain to vin, gave the same figures within 0.5 mV.
 
 ## What is not run
 
