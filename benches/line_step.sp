@@ -10,10 +10,6 @@ ldo line step bench: vin steps by 1 V in 1 us and back at IL 0 and 20 mA, C_L = 
 .include cells/ldo_divider.spice
 .param vdd=2.0
 
-* The transient operating points fail with KLU at 125 C, timestep too small
-* after overflows in the resistor models, so this bench keeps Sparse 1.3.
-.options sparse
-
 xldo vin vout sense vref vss ldo
 vsense vout sense 0
 vvss vss 0 0

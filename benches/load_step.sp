@@ -14,10 +14,6 @@ xldo vin vout sense vref vss ldo
 vsense vout sense 0
 vvss vss 0 0
 vref vref 0 1.2
-* The transient operating points fail with KLU at 125 C, timestep too small
-* after overflows in the resistor models, so this bench keeps Sparse 1.3.
-.options sparse
-
 vin vin 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 cload vout 0 100p
 

@@ -214,3 +214,121 @@ The shortened bench takes a quarter of the time points, at about 3.2 Newton iter
 ### The tool's own runs
 
 tcl/ldosizer/ngspice.tcl adds `.options klu` to every deck that the tool runs. benches/loop.sp, benches/probes/load_pulse.sp and the pole-zero deck of the model's tests ask for `.options sparse` themselves, which ngspice takes after that line, as it does after signoff's. In a copy of commit 942c345 with these changes, the twelve gm/ID tables built with KLU differ from those of the default solver by at most 5e-5 of a value, in weak inversion, and `bin/ldo-sizer size design/ldo.tcl` wrote the committed sizes from either set with either solver. `bin/ldo-sizer verify design/ldo.sizes.tcl` printed the same report with both solvers except the GBW of benches/probes/uncompensated_loop.sp, 2237.2 kHz with KLU against 2236.9 kHz. Both runs exited 1 for the misses of the model against the probe that signoff/pending lists. With KLU for benches/loop.sp as well, its Tian probe at IL 1 mA, C_L 100 pF moved from 254.7 kHz and 105.0 degrees to 512.7 kHz and 133.7 degrees, because the probe starts from the end of a transient in which the block oscillates, so that deck keeps the default solver. benches/probes/load_pulse.sp pulses the same loop and was not compared, so it keeps the default solver as well. The sizer took 7.0 to 10.4 s with KLU and 6.3 to 7.4 s without, since its decks are small.
+
+## Transient benches on the extracted ldo_pass
+
+These figures were measured on commit 2839f25 on an eight-core machine on which other simulations ran at the same time, at a load average of 1.7 to 6.0. The benches were committed while the runs were being made, so the runs were made three times, and the tables give the last set.
+
+### Runs
+
+`make layout` rebuilt build/gds/ldo_pass.gds, and
+
+    signoff extract signoff/ldo.toml ldo_pass --to build/timing/extracted
+
+wrote a subcircuit `ldo_pass` with the ports vout gate vin vss, 144 devices, 2,718 resistors and 20 capacitors, the counts of the netlist in "The dc bench on the extracted block".
+
+Each bench was copied twice into build/timing, once with cells/ldo_pass.spice and once with the extracted netlist in its place. The copies keep the `.lib ... tt` line and the decks' `.options sparse`, name their includes by absolute path, and add a bare `rusage` after `.control` and `rusage all` before `.endc`. Each copy ran in a folder of its own that holds the .spiceinit of tcl/ldosizer/ngspice.tcl (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`), as
+
+    cd build/timing/BENCH.VIEW && OMP_NUM_THREADS=1 taskset -c CORE ngspice -b ../BENCH.VIEW.sp
+
+with load_step on core 4 beside line_step on core 5, and load_step_fast on core 6 beside startup on core 7. The two extracted pairs ran first and the two schematic pairs after them. startup does not ask for Sparse, so under signoff it takes the `.options klu` of signoff/ldo.toml. A fifth pair therefore ran startup with `.options klu` after its title, on the extracted netlist on core 6 beside the schematic on core 7.
+
+Loading is the elapsed time that the first `rusage` prints, which covers reading the kit's library through `.lib` and the netlists. Signoff writes include lines in place of `.lib`, and its runs load in 0.2 to 0.3 s (architecture, CI). Analysis is ngspice's total analysis time at the end of the run. It holds the transient operating points that load_step and line_step find with `optran` before each transient, and the operating point columns below give the analysis less ngspice's transient analysis time. Wall time is that of /usr/bin/time and also holds the control section's measures. In every run the user and system time came within 0.1 s of the wall time, so no other process shared the run's core. Every run exited 0 and printed every figure, the second settle_us of each load step as unmeasured. The transient operating points warned of a singular matrix at xldo.fb on both netlists, and each of them then finished.
+
+### Run times
+
+load_step has a share of 10 s of analysis.
+
+| ldo_pass | Loading | Analysis | Operating point in the analysis | Wall time | Time points | Analysis against the share |
+|---|---|---|---|---|---|---|
+| schematic | 4.8 s | 3.2 s | 1.0 s | 8.0 s | 2,785 | 6.8 s within |
+| extracted | 6.2 s | 48.6 s | 13.6 s | 54.8 s | 2,785 | 38.6 s over, 4.9 times the share |
+
+line_step has a share of 6 s of analysis.
+
+| ldo_pass | Loading | Analysis | Operating points in the analysis | Wall time | Time points | Analysis against the share |
+|---|---|---|---|---|---|---|
+| schematic | 5.7 s | 3.6 s | 2.0 s | 9.3 s | 2,355 | 2.4 s within |
+| extracted | 5.6 s | 66.7 s | 38.5 s | 72.3 s | 2,354 | 60.7 s over, 11.1 times the share |
+
+The architecture names no share for load_step_fast. Its bench sets `minutes = 5` in signoff/ldo.toml.
+
+| ldo_pass | Loading | Analysis | Operating point in the analysis | Wall time | Time points |
+|---|---|---|---|---|---|
+| schematic | 4.9 s | 21.5 s | 0.9 s | 26.4 s | 26,181 |
+| extracted | 4.9 s | 263.0 s | 13.7 s | 268.0 s | 26,181 |
+
+The architecture names no share for startup, which starts from zero without an operating point.
+
+| ldo_pass | Solver | Loading | Analysis | Wall time | Time points |
+|---|---|---|---|---|---|
+| schematic | Sparse | 4.3 s | 3.3 s | 7.9 s | 4,027 |
+| extracted | Sparse | 5.6 s | 33.7 s | 39.6 s | 4,027 |
+| schematic | KLU | 4.7 s | 2.3 s | 7.3 s | 4,027 |
+| extracted | KLU | 5.1 s | 9.8 s | 15.2 s | 4,027 |
+
+The first set ran from copies taken on commit dc854d7, where the four benches were uncommitted files of its working tree, and the second on commit e330301, in which they were committed. That copy of line_step took its vin levels from vdd, which gives the same 2.0 and 3.0 V. Commit 76122ad then changed only the measures of load_step, load_step_fast and line_step, and all three sets printed the same figures. The analysis times of the three sets are these.
+
+| Bench | ldo_pass | dc854d7, working tree | e330301 | 2839f25 |
+|---|---|---|---|---|
+| load_step | schematic | 3.1 s | 3.1 s | 3.2 s |
+| load_step | extracted | 45.0 s | 39.4 s | 48.6 s |
+| line_step | schematic | 3.9 s | 4.6 s | 3.6 s |
+| line_step | extracted | 46.2 s | 53.9 s | 66.7 s |
+| load_step_fast | schematic | 18.5 s | 18.6 s | 21.5 s |
+| load_step_fast | extracted | 261.1 s | 263.5 s | 263.0 s |
+| startup, Sparse | schematic | 2.5 s | 2.7 s | 3.3 s |
+| startup, Sparse | extracted | 30.5 s | 36.1 s | 33.7 s |
+| startup, KLU | schematic | 2.3 s | 2.5 s | 2.3 s |
+| startup, KLU | extracted | 10.1 s | 11.0 s | 9.8 s |
+
+load_step on the extracted ldo_pass misses its share of 10 s by 29.4 to 38.6 s, at 3.9 to 4.9 times the share. line_step misses its share of 6 s by 40.2 to 60.7 s, at 7.7 to 11.1 times the share. Neither would meet it without the operating points, since the transients alone took 26.9 to 35.0 s and 20.1 to 28.2 s. On the schematic both benches are within their shares in every set. The extracted netlist takes the same number of time points as the schematic in every bench, and each transient point costs 9.5 to 17 times as much with Sparse. load_step_fast on the extracted ldo_pass took 268 to 274 s of wall time, 4.2 to 4.9 s of it loading, against the 300 s that its `minutes = 5` allows. startup with KLU took about a third of the analysis that it took with Sparse on the extracted ldo_pass and printed the same figures.
+
+### With KLU
+
+The comparison above ran the load and line step decks with Sparse, which they then selected. Copies of the decks as the next commit holds them, without `.options sparse` and with `.options klu` after the title, the solver that signoff/ldo.toml sets, ran the same way, load_step and line_step on the extracted ldo_pass on cores 4 and 5 beside load_step_fast on the extracted ldo_pass on core 6 and load_step on the schematic on core 7, and then line_step and load_step_fast on the schematic on cores 4 and 5. Every figure was the same as with Sparse within 0.01 mV or 0.01 us. The decks now leave the solver to signoff.
+
+| Bench | ldo_pass | Analysis | Transient in it | Time points | Share |
+|---|---|---|---|---|---|
+| load_step | schematic | 4.6 s | 3.0 s | 2,787 | 10 s, met |
+| load_step | extracted | 14.0 s | 10.2 s | 2,787 | 10 s, 4.0 s over |
+| line_step | schematic | 3.6 s | 1.7 s | 2,360 | 6 s, met |
+| line_step | extracted | 17.8 s | 7.6 s | 2,361 | 6 s, 11.8 s over |
+| load_step_fast | schematic | 21.8 s | 20.6 s | 26,181 | none named |
+| load_step_fast | extracted | 84.2 s | 80.4 s | 26,181 | none named |
+
+With KLU the extracted ldo_pass costs three to four times less than with Sparse, but load_step still misses its share by 40% and line_step, whose two operating points take 10.2 s, by three times (miss:transient_bench_shares). A copy of load_step whose `optran` took steps of 1 us in place of 100 ns found its operating point in 1.0 s in place of 3.5 s with the same figures, but the same change made line_step's operating points slower, so neither deck takes it. The largest time step does not set the cost of the 1 us benches: with 100 ns in place of 20 ns load_step took the same 2,787 points. With the whole block extracted every bench will cost more than here.
+
+### Figures
+
+| Bench | Figure | Schematic | Extracted | Difference |
+|---|---|---|---|---|
+| load_step | overshoot_mv, first release | 200.524 | 200.524 | 0.000 |
+| load_step | overshoot_mv, second release | 200.427 | 200.424 | -0.003 |
+| load_step | undershoot_mv, first step | 626.146 | 629.544 | +3.398 |
+| load_step | undershoot_mv, second step | 603.374 | 608.094 | +4.720 |
+| load_step | settle_us, first release | 17.420 | 17.828 | +0.408 |
+| load_step | settle_us, second step | unmeasured | unmeasured | |
+| load_step | iq_release_ua | 15.247 | 15.257 | +0.010 |
+| load_step | qfg_tau_us | 6.800 | 6.867 | +0.067 |
+| load_step_fast | overshoot_mv, first release | 200.515 | 200.515 | 0.000 |
+| load_step_fast | overshoot_mv, second release | 200.374 | 200.360 | -0.014 |
+| load_step_fast | undershoot_mv, first step | 923.867 | 928.379 | +4.512 |
+| load_step_fast | undershoot_mv, second step | 771.856 | 755.169 | -16.687 |
+| load_step_fast | settle_us, first release | 19.396 | 19.863 | +0.467 |
+| load_step_fast | settle_us, second step | unmeasured | unmeasured | |
+| load_step_fast | iq_release_ua | 15.286 | 15.301 | +0.015 |
+| load_step_fast | qfg_tau_us | 7.491 | 7.640 | +0.149 |
+| line_step | overshoot_mv, rise at IL 0 | 1200.125 | 1200.092 | -0.033 |
+| line_step | undershoot_mv, rise at IL 0 | 0.000 | 0.000 | 0.000 |
+| line_step | overshoot_mv, fall at IL 0 | 183.865 | 184.656 | +0.791 |
+| line_step | undershoot_mv, fall at IL 0 | 214.799 | 217.420 | +2.621 |
+| line_step | overshoot_mv, rise at IL 20 mA | 1116.156 | 1108.742 | -7.414 |
+| line_step | undershoot_mv, rise at IL 20 mA | 0.000 | 0.000 | 0.000 |
+| line_step | overshoot_mv, fall at IL 20 mA | 313.538 | 323.646 | +10.108 |
+| line_step | undershoot_mv, fall at IL 20 mA | 1085.817 | 1072.066 | -13.751 |
+| startup | iq_ua | 15.082 | 15.084 | +0.002 |
+| startup | overshoot_mv | 106.450 | 105.317 | -1.133 |
+| startup | startup_us | 33.349 | 33.367 | +0.018 |
+
+The extracted ldo_pass moves no excursion by more than 16.7 mV, no time by more than 0.5 us and iq by no more than 0.015 uA. The second settle_us is unmeasured on both netlists, because vout had not come within 1% of its level by the end of the run (55 us for load_step, 52.3 us for load_step_fast). Both netlists miss the rows' limits in undershoot_mv, overshoot_mv and settle_us, so these runs time the benches on a block that does not yet pass them.

@@ -61,9 +61,11 @@ The level at 200 us must lie within 1.7 to 1.9 V and move by no more than 0.1 mV
 
 ## Operating points
 
-The load and line step decks start from an operating point found by `optran`, which skips gmin and source stepping and falls back to a transient of 150 us with the sources ramped over 10 us. A plain operating point printed an overflow error in the res_xhigh_po model during gmin stepping, which voids a run in signoff even where the point converges afterwards. Like the loop bench, the decks select ngspice's Sparse solver over signoff's KLU. The load of each run is a pwl source, since an altered dc value was not taken into the operating point.
+The load and line step decks start from an operating point found by `optran`, which skips gmin and source stepping and falls back to a transient of 150 us with the sources ramped over 10 us. A plain operating point printed an overflow error in the res_xhigh_po model during gmin stepping, which voids a run in signoff even where the point converges afterwards. The load of each run is a pwl source, since an altered dc value was not taken into the operating point.
 
 A start is false where vout lies outside 1.7 to 1.9 V or moves by more than 0.1 mV in the 0.5 us before the first edge, where the vin current lies outside the load to 1 mA above it, where the divider current at sense lies outside 1 to 10 uA, or where the pass gate or MO1's gate lies outside 0 to vin. The deck then powers the block up from zero instead, with vin ramped over 10 us and the load ramped over 20 us from 150 us, and runs the same sequence from 230 us, ten of the longest allowed return time constants after the load ramp. In the runs below the line step bench fell back to the power-up at IL = 0 at tt, -40 C, ss, -40 C and in mismatch sample 1, where optran landed on a point with milliamperes in the divider. The load step bench did not fall back anywhere. A copy of the load step bench of commit e330301 that always powers up printed, at tt, 27 C, VIN 2.0 V, the same figures as from the operating point within 0.1 mV. At ss, -40 C, VIN 3.0 V the first undershoot read 459.5 mV against 467.8 mV. Where both starts are false, every figure prints as unmeasured.
+
+The decks run with the KLU solver that signoff/ldo.toml sets. The loop bench's transient operating points failed with it at 125 C, but these did not. Copies of commit 903988c without `.options sparse` printed every figure of the load step bench at all 34 runs of the 17 corners and both supplies, and of the line step bench at all 17 corners, within 0.05 mV or 0.05 us of the runs with Sparse, and KLU runs the transients on the extracted ldo_pass three to four times faster (doc/runtime.md).
 
 ## The committed block
 
