@@ -10,7 +10,7 @@ PACKAGE := $(wildcard tcl/ldosizer/*.tcl)
 GMID_LENGTHS := 0.5 0.6 0.8 1 2 4
 GMID_TABLES := $(foreach device,nfet pfet,$(GMID_LENGTHS:%=build/gmid/$(device)_%.tsv))
 
-.PHONY: all gmid sizes netlist benches layout check-guard-ring test clean
+.PHONY: all gmid sizes netlist benches layout check-guard-ring test temperature clean
 
 all: gmid sizes netlist benches layout
 
@@ -26,7 +26,7 @@ build/gmid/pfet_%.tsv: gmid/pfet.sp $(PACKAGE) bin/ldo-sizer
 # rebuilt check compares with it.
 sizes: $(SIZED)
 
-$(SIZED): $(DESIGN) $(GMID_TABLES) gmid/passives.sp gmid/pass_finger.sp gmid/pass_small_signal.sp $(PACKAGE) bin/ldo-sizer
+$(SIZED): $(DESIGN) $(GMID_TABLES) gmid/passives.sp gmid/pass_finger.sp gmid/pass_small_signal.sp gmid/block_rest.sp $(PACKAGE) bin/ldo-sizer
 	bin/ldo-sizer size $(DESIGN) --out $@
 
 netlist: $(CELLS:%=build/cells/%.spice)
@@ -61,6 +61,12 @@ check-guard-ring: build/gds/ldo_pass.gds
 test: all
 	tclsh tests/all.tcl
 	signoff run signoff/ldo.toml
+
+# The characterisation run outside CI: the dc bench at -40 and 125 C with
+# res_xhigh_po scaled by hand, into doc/temperature.md. JOBS sets the number
+# of runs side by side; the default is one less than the cores.
+temperature:
+	bin/ldo-sizer temperature $(SIZES)$(if $(JOBS), --jobs $(JOBS))
 
 clean:
 	rm -rf build

@@ -168,10 +168,25 @@ alter gload gain = 0
 alter vin ac = 0
 let top = supply_voltage
 alter @vin[pwl] = [ 0 0 10e-6 $&top 1 $&top ]
+* A power-up can end in a false state, with vout below ground, at one step
+* and not at another, so it is run again with a finer step where vout lies
+* outside 1.7 to 1.9 V before any condition's first pulse.
+set ring_steps = ( 20n 13n )
 let n = 0
 foreach cl $capacitances
   alter cload c = $cl
-  tran 10n 385u 0 20n uic
+  foreach ring_step $ring_steps
+    tran 10n 385u 0 $ring_step uic
+    meas tran before_first find v(vout) at=179.9u
+    meas tran before_second find v(vout) at=259.9u
+    meas tran before_third find v(vout) at=344.9u
+    let lowest = min(before_first, min(before_second, before_third))
+    let highest = max(before_first, max(before_second, before_third))
+    if (lowest ge 1.7) and (highest le 1.9)
+      break
+    end
+    echo "false power-up at C_L $cl F with a $ring_step step: vout from $&lowest to $&highest V before the pulses"
+  end
   let points = length(time)
   let k = 0
   let edge = 0

@@ -19,7 +19,7 @@ divider {
 reference {
     diode {w 1 l 4 m 2}
     degenerated {w 1 l 4 m 16}
-    resistor_length 20.3
+    resistor_length 147.35
     mirror {w 2 l 4 m 2}
 }
 
@@ -45,10 +45,10 @@ bias {
     bp_sink {w 1 l 4}
     p_replica {w 1.5 l 2}
     p_sink {w 1 l 4}
-    n_shift_length 100.1
-    clamp_shift_length 75.95
-    bp_shift_length 80.85
-    p_shift_length 87.15
+    n_shift_length 736.05
+    clamp_shift_length 559.3
+    bp_shift_length 596.05
+    p_shift_length 641.55
 }
 
 # first stage: input pair by gm/ID, loads for the offset
@@ -60,7 +60,7 @@ first {
     pcascode {w 4 l 1}
     load {w 4 l 8}
     bn_diode {w 4 l 1}
-    bn_shift_length 80.85
+    bn_shift_length 596.05
 }
 
 # second stage: M13 in units of the V_CN diode, R_QFG for the time constant window

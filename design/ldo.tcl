@@ -10,6 +10,7 @@ targets {
     load_currents {0 1e-3 20e-3}
     load_capacitances {0 100e-12}
     iq 30e-6
+    iq_hot 27e-6
     phase_margin 45
     sigma_vout 9e-3
     temperatures {-40 27 125}

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ldosizer
+source [file join $root tests files.tcl]
 
 set work [file join $root build tests size]
 file delete -force $work
@@ -133,7 +134,7 @@ test size-6.2 {the sizer prints its decision and basis for every step} -body {
         }
     }
     set steps
-} -result {divider pass reference bias first second qfg compensation mismatch}
+} -result {divider pass reference bias first second qfg compensation mismatch quiescent}
 
 test size-6.3 {a full load of 10 mA halves the pass device, as the hand ratio 10/20 predicts within 25%} -body {
     set design [ldosizer::size::read design/ldo.tcl]
@@ -182,5 +183,82 @@ test size-9.1 {res_high_po from the passives run at 125 and -40 C follows its mo
 test size-10.1 {a coupled fraction just above MO1's 0.957 refuses the run and names MO1} -body {
     refusal {ldosizer::size::run [design_with {qfg.coupled_fraction 0.958}] [file join $work fraction]}
 } -match glob -result {target qfg.coupled_fraction: MO1 couples 0.957 of an edge, below 0.958}
+
+proc estimate {process resistors value} {
+    dict create process $process resistors $resistors temp 125 vin 3.0 simulated [expr {$value - 0.85e-6}] \
+        rise 0.85e-6 estimate $value
+}
+
+test size-11.1 {the greater of two unequal estimates is judged, in both orders} -body {
+    set low [estimate ff tt 20e-6]
+    set high [estimate ss tt 22e-6]
+    list [dict get [ldosizer::size::hot_check [list $low $high] 27e-6] process] \
+        [dict get [ldosizer::size::hot_check [list $high $low] 27e-6] process]
+} -result {ss ss}
+
+test size-11.2 {an estimate just above 27 uA is refused and named, one just below is kept} -body {
+    list [refusal {ldosizer::size::hot_check [list [estimate tt tt 20e-6] [estimate ss tt 27.01e-6]] 27e-6}] \
+        [dict get [ldosizer::size::hot_check [list [estimate tt tt 20e-6] [estimate ss tt 26.99e-6]] 27e-6] process]
+} -result {{target targets.iq_hot: the quiescent current at ss, 125 C, VIN 3 V is estimated at 27 uA, above 27 uA} ss}
+
+test size-11.3 {the low resistor estimate is printed but not judged} -body {
+    set ldosizer::size::decisions {}
+    set worst [ldosizer::size::hot_check [list [estimate tt tt 20e-6] [estimate tt ll 28e-6]] 27e-6]
+    list [dict get $worst resistors] [llength [lsearch -all $ldosizer::size::decisions "*low resistors*28 uA*"]]
+} -result {tt 1}
+
+test size-11.4 {no estimate at typical resistors fails} -body {
+    refusal {ldosizer::size::hot_check [list [estimate tt ll 20e-6]] 27e-6}
+} -result {no quiescent current estimate at typical resistors}
+
+set full [ldosizer::size::run [design_with {}] [file join $work full]]
+set worst [dict get $full hot estimate]
+
+test size-11.5 {the committed design's worst estimate at 125 C lies under 27 uA, 0.5 to 1.2 uA above its simulation} -body {
+    set hot [dict get $full hot]
+    list [dict get $hot temp] [dict get $hot vin] [expr {$worst < 27e-6}] \
+        [expr {[dict get $hot rise] > 0.5e-6 && [dict get $hot rise] < 1.2e-6}]
+} -result {125 3.0 1 1}
+
+# The scaled run is the dc bench of make temperature, on the sizes that the
+# estimate ran on, with every res_xhigh_po length multiplied by 0.78.
+test size-11.9 {the estimate at ss, 125 C, VIN 3.0 V lies within 10% of the dc bench with scaled res_xhigh_po lengths} -body {
+    set estimate {}
+    foreach item [dict get $full hot_estimates] {
+        if {[dict get $item process] eq "ss" && [dict get $item resistors] eq "tt"} {
+            set estimate [dict get $item estimate]
+        }
+    }
+    set sizes_path [file join $work full rest ldo.sizes.tcl]
+    set run [dict create name ss_125_typical_3v0 process ss temperature 125 corner typical supply 3.0]
+    set job [ldosizer::temperature::prepare_run [dict get $ldosizer::temperature::benches dc] \
+        [ldosizer::sizes::read $sizes_path] $sizes_path $run [file join $work scaled]]
+    set result [lindex [ldosizer::temperature::pool [list $job] 1] 0]
+    set scaled [expr {[dict get $result figures iq_ua] * 1e-6}]
+    list [dict get $result status] [expr {abs($estimate / $scaled - 1) < 0.10}]
+} -result {ok 1}
+
+test size-11.6 {a design file whose limit lies 0.05 uA under its estimate is refused and writes nothing} -body {
+    set path [file join $work tight.tcl]
+    set channel [open $path w]
+    puts $channel [regsub {iq_hot [0-9.e-]+} [slurp design/ldo.tcl] "iq_hot [expr {$worst - 0.05e-6}]"]
+    close $channel
+    set target [file join $work tight.sizes.tcl]
+    set status [catch {exec tclsh bin/ldo-sizer size $path --out $target} message]
+    list $status [string match "*target targets.iq_hot: the quiescent current at * is estimated at *nothing was written*" $message] \
+        [file exists $target]
+} -result {1 1 0}
+
+test size-11.7 {a limit 0.05 uA above the estimate is kept} -body {
+    set kept [ldosizer::size::run [design_with [list targets.iq_hot [expr {$worst + 0.05e-6}]]] [file join $work loose]]
+    expr {abs([dict get $kept hot estimate] - $worst) < 1e-9}
+} -result 1
+
+test size-11.8 {a res_high_po length missing or garbled in the design file is refused before anything runs} -body {
+    set design [ldosizer::size::read design/ldo.tcl]
+    dict unset design compensation r_cc_length
+    list [refusal {ldosizer::size::check $design}] \
+        [refusal {ldosizer::size::check [design_with {compensation.r_m_length forty}]}]
+} -match glob -result {{missing key compensation.r_cc_length} {*compensation.r_m_length*forty*}}
 
 cleanupTests

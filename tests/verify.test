@@ -28,7 +28,7 @@ test verify-1.3 {the hand reference current lies between weak-inversion bounds} 
     # n VT ln(8) / R_B is the weak-inversion value for n from 1.2 to 2.2
     set hand [ldosizer::verify::hand $sizes]
     set reference [dict get $hand reference_ua]
-    set resistor [ldosizer::verify::resistance 0.35 [dict get $sizes reference resistor_length]]
+    set resistor [ldosizer::verify::high_po_resistance [dict get $sizes reference resistor_length]]
     set low [expr {1.2 * 0.02585 * log(8) / $resistor * 1e6}]
     set high [expr {2.2 * 0.02585 * log(8) / $resistor * 1e6}]
     expr {$reference > $low && $reference < $high}
@@ -53,7 +53,7 @@ test verify-2.2 {the report sets hand and simulated figures side by side} -body 
 } -result {1 1}
 
 test verify-2.3 {a sizes file with a garbled size fails before any run} -body {
-    set path [spill [file join $work garbled.tcl] [string map {"resistor_length 20.3" "resistor_length twenty"} [slurp [file join $root design ldo.sizes.tcl]]]]
+    set path [spill [file join $work garbled.tcl] [regsub {resistor_length [0-9.]+} [slurp [file join $root design ldo.sizes.tcl]] {resistor_length twenty}]]
     list [catch {exec tclsh [file join $root bin ldo-sizer] verify $path} message] [string match "*key reference.resistor_length is not a number*" $message]
 } -result {1 1}
 

@@ -1,5 +1,5 @@
 namespace eval ldosizer::ngspice {
-    namespace export prepare run library_section
+    namespace export prepare run library_section crossed_section stage start collect
 
     variable program ngspice
 
@@ -18,6 +18,14 @@ namespace eval ldosizer::ngspice {
         {^\s*doAnalyses:}
         {simulation\(s\) aborted}
         {Timestep too small}
+    }
+
+    # the include lines that carry a section's resistors and capacitors, by
+    # the pattern each matches against its path from the library's folder
+    variable passive_includes {
+        continuous/parameters_res_*
+        continuous/parameters_cap_*
+        rescap/*
     }
 }
 
@@ -90,13 +98,76 @@ proc ldosizer::ngspice::library_section {path section} {
     return -code error -errorcode {LDOSIZER NGSPICE} "$path has no section $section"
 }
 
+proc ldosizer::ngspice::passive_include {folder line} {
+    variable passive_includes
+    set words [regexp -all -inline {\S+} $line]
+    if {[string tolower [lindex $words 0]] ne ".include"} {
+        return ""
+    }
+    set file [lindex $words 1]
+    if {[string first $folder/ $file] == 0} {
+        set file [string range $file [string length $folder/] end]
+    }
+    foreach pattern $passive_includes {
+        if {[string match $pattern $file]} {
+            return $pattern
+        }
+    }
+    return ""
+}
+
+# The kit has no section for a process corner with other resistors and
+# capacitors, such as ss devices with low ones. The crossing is the process
+# section with its resistor and capacitor includes replaced, each group in its
+# place, by those of the passives section.
+proc ldosizer::ngspice::crossed_section {path process passives} {
+    variable passive_includes
+    set folder [file dirname [file normalize $path]]
+    set process_lines [library_section $path $process]
+    set passive_lines [library_section $path $passives]
+
+    set taken [dict create]
+    foreach line $passive_lines {
+        set pattern [passive_include $folder $line]
+        if {$pattern ne ""} {
+            dict lappend taken $pattern $line
+        }
+    }
+    set lines {}
+    set placed {}
+    foreach line $process_lines {
+        set pattern [passive_include $folder $line]
+        if {$pattern eq ""} {
+            lappend lines $line
+        } elseif {$pattern ni $placed} {
+            lappend placed $pattern
+            if {[dict exists $taken $pattern]} {
+                lappend lines {*}[dict get $taken $pattern]
+            }
+        }
+    }
+
+    foreach pattern $passive_includes {
+        if {$pattern ni $placed} {
+            return -code error -errorcode {LDOSIZER NGSPICE} \
+                "$path: section $process has no .include of $pattern to replace"
+        }
+        if {![dict exists $taken $pattern]} {
+            return -code error -errorcode {LDOSIZER NGSPICE} \
+                "$path: section $passives has no .include of $pattern to take"
+        }
+    }
+    return $lines
+}
+
 # Returns the text of a deck ready to run in a folder of its own: .lib lines
-# become the includes of their section (of -corner where given), relative
-# includes become absolute from the current folder, .temp and the named
-# .param lines take the given values.
+# become the includes of their section (of -corner where given, crossed with
+# the resistors and capacitors of -passives where given), relative includes
+# become absolute from the current folder, .temp and the named .param lines
+# take the given values.
 proc ldosizer::ngspice::prepare {deck args} {
-    set options [dict merge {-corner "" -temp "" -params {}} $args]
-    if {[dict size $options] != 3} {
+    set options [dict merge {-corner "" -passives "" -temp "" -params {}} $args]
+    if {[dict size $options] != 4} {
         fail $deck "unknown option in [dict keys $args]"
     }
     if {![file readable $deck]} {
@@ -107,6 +178,7 @@ proc ldosizer::ngspice::prepare {deck args} {
     close $channel
 
     set corner [dict get $options -corner]
+    set passives [dict get $options -passives]
     set temp [dict get $options -temp]
     set params [dict get $options -params]
     set replaced {}
@@ -123,7 +195,12 @@ proc ldosizer::ngspice::prepare {deck args} {
                     fail $deck "a .lib line needs a file and a section: $line"
                 }
                 set section [expr {$corner eq "" ? [lindex $words 2] : $corner}]
-                if {[catch {library_section [expand [lindex $words 1]] $section} section_lines]} {
+                if {$passives eq ""} {
+                    set status [catch {library_section [expand [lindex $words 1]] $section} section_lines]
+                } else {
+                    set status [catch {crossed_section [expand [lindex $words 1]] $section $passives} section_lines]
+                }
+                if {$status} {
                     fail $deck $section_lines
                 }
                 lappend output {*}$section_lines
@@ -158,6 +235,9 @@ proc ldosizer::ngspice::prepare {deck args} {
     if {$corner ne "" && $libraries == 0} {
         fail $deck "no .lib line to set the corner $corner on"
     }
+    if {$passives ne "" && $libraries == 0} {
+        fail $deck "no .lib line to set the passives $passives on"
+    }
     if {$temp ne "" && $temps == 0} {
         fail $deck "no .temp line to set $temp C on"
     }
@@ -175,8 +255,6 @@ proc ldosizer::ngspice::prepare {deck args} {
 # word unmeasured, which is kept as its value.
 proc ldosizer::ngspice::run {deck folder args} {
     variable program
-    variable failures
-    variable solver
 
     set figures {}
     if {[dict exists $args -figures]} {
@@ -188,6 +266,24 @@ proc ldosizer::ngspice::run {deck folder args} {
         set unmeasured [dict get $args -unmeasured]
         dict unset args -unmeasured
     }
+    set name [stage $deck $folder {*}$args]
+
+    set here [pwd]
+    cd $folder
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set status [catch {exec $program -b $name >& run.log} message]
+    cd $here
+    unset ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+
+    return [collect $deck $folder $status $message $figures $unmeasured]
+}
+
+# Writes the prepared deck and a one-thread .spiceinit into a fresh folder
+# and returns the deck's name there. The options are those of prepare.
+proc ldosizer::ngspice::stage {deck folder args} {
+    variable solver
     set text [prepare $deck {*}$args]
     if {$solver ne ""} {
         set lines [split $text \n]
@@ -206,17 +302,34 @@ proc ldosizer::ngspice::run {deck folder args} {
     puts $channel "set ngbehavior=hsa"
     puts $channel "set ng_nomodcheck"
     close $channel
+    return $name
+}
 
-    set log [file join $folder run.log]
+# Starts ngspice on a staged deck in the background and returns a channel
+# that reads its output, standard error included. The caller writes that
+# output to run.log in the folder and hands the status of closing the
+# channel to collect.
+proc ldosizer::ngspice::start {folder name} {
+    variable program
     set here [pwd]
     cd $folder
     set saved [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
-    set status [catch {exec $program -b $name >& run.log} message]
+    set status [catch {open [list | $program -b $name 2>@1] r} channel]
     cd $here
     unset ::env(OMP_NUM_THREADS)
     array set ::env $saved
+    if {$status} {
+        return -code error -errorcode {LDOSIZER NGSPICE} "[file join $folder $name]: ngspice did not start: $channel"
+    }
+    return $channel
+}
 
+# Reads run.log of a finished run in folder, given the status and message of
+# the ngspice process, and returns its figures as run does.
+proc ldosizer::ngspice::collect {deck folder status message figures unmeasured} {
+    variable failures
+    set log [file join $folder run.log]
     if {![file readable $log]} {
         fail $deck "ngspice did not run: $message"
     }

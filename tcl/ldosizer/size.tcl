@@ -4,6 +4,7 @@ namespace eval ldosizer::size {
 
     variable passives_deck [file join $ldosizer::gmid::decks passives.sp]
     variable pass_deck [file join $ldosizer::gmid::decks pass_small_signal.sp]
+    variable rest_deck [file join $ldosizer::gmid::decks block_rest.sp]
 
     # The kit's resistor corners: tt, low (ll) and high (hh) resistors and
     # capacitors, with the res_xhigh_po sheet resistance of each.
@@ -31,6 +32,7 @@ namespace eval ldosizer::size {
         targets.load_currents       list
         targets.load_capacitances   list
         targets.iq                  positive
+        targets.iq_hot              positive
         targets.phase_margin        positive
         targets.sigma_vout          positive
         targets.temperatures        list
@@ -302,6 +304,14 @@ proc ldosizer::size::length_for {passives body value} {
     return [squares $body $squares]
 }
 
+# The length of whole 0.35 um squares of res_high_po whose resistance at
+# tt, 27 C is nearest the value.
+proc ldosizer::size::high_length_for {passives value} {
+    set values [dict get $passives tt high_0p35]
+    set length [expr {($value - [dict get $values head]) / [dict get $values slope]}]
+    return [squares 0.35 [expr {max(1, round($length / 0.35))}]]
+}
+
 proc ldosizer::size::squares {body count} {
     return [expr {double([format %.4f [expr {$body * $count}]])}]
 }
@@ -433,18 +443,18 @@ proc ldosizer::size::reference {design passives} {
     set diode_units [units_for $current [dict get $choice diode_density] $diode_width]
     set wide_units [expr {$diode_units * [dict get $choice ratio]}]
     set drop [beta_multiplier $choice [expr {$diode_units * $diode_width}] [expr {$wide_units * $diode_width}] $current]
-    set resistor_length [length_for $passives 0.35 [expr {$drop / $current}]]
-    set value [resistance $passives tt 0.35 $resistor_length 27]
+    set resistor_length [high_length_for $passives [expr {$drop / $current}]]
+    set value [high_po $passives $resistor_length]
     set unit_current [expr {$current / [dict get $choice mirror_units]}]
-    decide [format "reference: MB1 %d x %g/%g um, MB2 %d units, R_B %g um of res_xhigh_po (%.4g kOhm) for %s (nfet L = %g table, body effect of MB2)" \
+    decide [format "reference: MB1 %d x %g/%g um, MB2 %d units, R_B %g um of res_high_po (%.4g kOhm) for %s (nfet L = %g table, body effect of MB2, passives sweep)" \
         $diode_units $diode_width $length $wide_units $resistor_length [expr {$value / 1e3}] \
         [format_current $current] $length]
     set at {}
     foreach temp {-40 125} {
         lappend at [format "%s at %g C" \
-            [format_current [expr {$drop / [resistance $passives tt 0.35 $resistor_length $temp]}]] $temp]
+            [format_current [expr {$drop / [high_po $passives $resistor_length $temp]}]] $temp]
     }
-    decide "reference: with R_B's temperature coefficient alone, [join $at {, }]; mirror unit [format_current $unit_current]"
+    decide "reference: with R_B's temperature coefficient alone, which the simulator applies, [join $at {, }]; mirror unit [format_current $unit_current]"
     set sizes [dict create \
         diode [unit $diode_width $length $diode_units] \
         degenerated [unit $diode_width $length $wide_units] \
@@ -454,7 +464,7 @@ proc ldosizer::size::reference {design passives} {
 }
 
 proc ldosizer::size::shift_length {passives shift current} {
-    return [length_for $passives 0.35 [expr {$shift / $current}]]
+    return [high_length_for $passives [expr {$shift / $current}]]
 }
 
 # Every bias current is a whole number of units of the reference mirror.
@@ -485,7 +495,7 @@ proc ldosizer::size::bias {design passives reference} {
                                 bp_shift_length bp_shift bp_units p_shift_length p_shift p_units} {
         set current [expr {[dict get $choice $units] * $unit_current}]
         dict set sizes $name [shift_length $passives [dict get $choice $shift] $current]
-        decide [format "bias: %s %g um, %g V toward cut-off at %s" $name [dict get $sizes $name] \
+        decide [format "bias: %s %g um of res_high_po, %g V toward cut-off at %s" $name [dict get $sizes $name] \
             [dict get $choice $shift] [format_current $current]]
     }
     return [dict create sizes $sizes]
@@ -551,7 +561,7 @@ proc ldosizer::size::first {design passives reference} {
     set ncascode [dict get $choice ncascode]
     dict set sizes bn_diode [unit [dict get $ncascode unit_width] [dict get $ncascode length]]
     dict set sizes bn_shift_length [shift_length $passives [dict get $bias bn_shift] [expr {[dict get $bias bn_units] * $unit_current}]]
-    decide [format "first: bn_shift_length %g um, %g V above V_X at %s" [dict get $sizes bn_shift_length] \
+    decide [format "first: bn_shift_length %g um of res_high_po, %g V above V_X at %s" [dict get $sizes bn_shift_length] \
         [dict get $bias bn_shift] [format_current [expr {[dict get $bias bn_units] * $unit_current}]]]
     return [dict create sizes $sizes tail $tail gm1 $gm1 offset $offset]
 }
@@ -862,6 +872,80 @@ proc ldosizer::size::compensation {design passives first second pass_small} {
     return [dict create sizes $sizes evaluated $evaluated]
 }
 
+# The simulated rest current misses only the divider's rise with temperature,
+# since every bias resistor is res_high_po, whose coefficient ngspice applies,
+# and the R_QFG carry no dc current. Each estimate adds that rise by hand.
+proc ldosizer::size::hot_estimates {design result folder} {
+    variable rest_deck
+    set targets [dict get $design targets]
+    set hottest [tcl::mathfunc::max {*}[dict get $targets temperatures]]
+    set vin [lindex [dict get $targets vin] end]
+    set passives [dict get $result passives]
+    set divider [dict get $result divider sizes]
+    set vout [dict get $targets vout]
+    set units [dict get $divider units]
+    set body [dict get $divider unit_width]
+    set length [dict get $divider unit_length]
+
+    file delete -force $folder
+    file mkdir $folder
+    set sizes_path [file join $folder ldo.sizes.tcl]
+    set channel [open $sizes_path w]
+    puts -nonewline $channel [text $design $result $sizes_path]
+    close $channel
+    set sizes [ldosizer::sizes::read $sizes_path]
+    ldosizer::netlist::write $sizes $sizes_path [file join $folder cells]
+    set channel [open $rest_deck]
+    set deck [::read $channel]
+    close $channel
+    set deck [string map [list ".include cells/" ".include [file join $folder cells]/"] $deck]
+    set copy [file join $folder block_rest.sp]
+    set channel [open $copy w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set estimates {}
+    foreach {process resistors} {tt tt ss tt ff tt sf tt fs tt tt ll} {
+        set corner [expr {$resistors eq "tt" ? $process : $resistors}]
+        set figures [ldosizer::ngspice::run $copy [file join $folder ${corner}_$hottest] \
+            -corner $corner -temp $hottest -params [list vdd $vin] -figures iq_ua]
+        set simulated [expr {[lindex [dict get $figures iq_ua] 0] * 1e-6}]
+        set rise [expr {$vout / ($units * [resistance $passives $resistors $body $length $hottest]) \
+            - $vout / ($units * [resistance $passives $resistors $body $length 27])}]
+        lappend estimates [dict create process $process resistors $resistors temp $hottest vin $vin \
+            simulated $simulated rise $rise estimate [expr {$simulated + $rise}]]
+    }
+    return $estimates
+}
+
+# The process corners at typical resistors are judged, the low resistor
+# corner is printed beside them.
+proc ldosizer::size::hot_check {estimates limit} {
+    set worst {}
+    foreach estimate $estimates {
+        set line [format "quiescent: %s%s, %g C, VIN %g V: %s simulated, %s with the divider's rise" \
+            [dict get $estimate process] [expr {[dict get $estimate resistors] eq "tt" ? "" : " with low resistors and capacitors"}] \
+            [dict get $estimate temp] [dict get $estimate vin] [format_current [dict get $estimate simulated]] \
+            [format_current [dict get $estimate estimate]]]
+        decide $line
+        if {[dict get $estimate resistors] ne "tt"} {
+            continue
+        }
+        if {$worst eq "" || [dict get $estimate estimate] > [dict get $worst estimate]} {
+            set worst $estimate
+        }
+    }
+    if {$worst eq ""} {
+        fail "no quiescent current estimate at typical resistors"
+    }
+    if {[dict get $worst estimate] > $limit} {
+        fail [format "target targets.iq_hot: the quiescent current at %s, %g C, VIN %g V is estimated at %s, above %s" \
+            [dict get $worst process] [dict get $worst temp] [dict get $worst vin] \
+            [format_current [dict get $worst estimate]] [format_current $limit]]
+    }
+    return $worst
+}
+
 # design procedure step 8
 proc ldosizer::size::sigma_check {divider offset limit} {
     set sigma [expr {sqrt($divider * $divider + $offset * $offset)}]
@@ -892,9 +976,13 @@ proc ldosizer::size::run {design folder} {
     decide [format "mismatch: sigma(vout) %.2f mV, of which the divider %.2f mV and the first stage %.2f mV" \
         [expr {$sigma * 1e3}] [expr {[dict get $divider sigma] * 1e3}] [expr {[dict get $first offset] * 1e3}]]
 
-    return [dict create passives $passives divider $divider pass $pass reference $reference bias $bias \
-        first $first second $second qfg $qfg pass_small $pass_small compensation $compensation sigma $sigma \
-        decisions $decisions]
+    set result [dict create passives $passives divider $divider pass $pass reference $reference bias $bias \
+        first $first second $second qfg $qfg pass_small $pass_small compensation $compensation sigma $sigma]
+    set estimates [hot_estimates $design $result [file join $folder rest]]
+    dict set result hot [hot_check $estimates [dict get $design targets iq_hot]]
+    dict set result hot_estimates $estimates
+    dict set result decisions $decisions
+    return $result
 }
 
 proc ldosizer::size::value {value} {

@@ -18,6 +18,9 @@ namespace eval ldosizer::verify {
     # at 27 C: the 0.35 um body is 0.271 um wide electrically)
     variable ohm_per_um {0.35 7380.0 1.41 1477.0}
 
+    # res_high_po of the 0.35 um body at tt, 27 C: ohm per um and both heads
+    variable high_po {ohm_per_um 995.0 heads 964.0}
+
     variable vref 1.2
 
     # body effect of nfet_g5v0d10v5: K1 of the kit's model card, and a surface
@@ -48,6 +51,11 @@ proc ldosizer::verify::resistance {width length} {
     expr {[dict get $ohm_per_um $width] * $length}
 }
 
+proc ldosizer::verify::high_po_resistance {length} {
+    variable high_po
+    expr {[dict get $high_po ohm_per_um] * $length + [dict get $high_po heads]}
+}
+
 # The beta multiplier holds VGS(MB1) - VGS(MB2) = I R_B. Both VGS come from
 # the nfet table at the reference length, which is taken with the source on
 # the body, so MB2's threshold is raised by hand for its source at I R_B.
@@ -60,7 +68,7 @@ proc ldosizer::verify::reference_current {sizes} {
     if {[dict get $degenerated l] != $length} {
         fail "the reference pair has unequal lengths"
     }
-    set resistor [resistance 0.35 [dict get $sizes reference resistor_length]]
+    set resistor [high_po_resistance [dict get $sizes reference resistor_length]]
     set narrow [width $diode]
     set wide [width $degenerated]
 

@@ -1,0 +1,5 @@
+[[spec]]
+name = "iq"
+figure = "dc.iq_ua"
+max 30
+unit = "uA"

@@ -39,13 +39,16 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer pass design/ldo.sizes.tcl` | gmid/pass_finger.sp, the sizes | the pass device finger count and the top of the pass-gate range, on standard output |
 | `bin/ldo-sizer model FILE` | a parameter file such as tests/cases/model_first_cut.tcl | the closed-form terms, GBW, phase margin and right-half-plane counts at each load condition, on standard output |
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
-| `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
+| `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp, gmid/block_rest.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
+| `bin/ldo-sizer netlist design/ldo.sizes.tcl --out FOLDER --temperature T --corner CORNER` | the sizes | a copy of the cells in FOLDER for T C, with every res_xhigh_po length multiplied by its body factor at the typical, low or high resistor corner, never in cells/ |
 | `bin/ldo-sizer verify design/ldo.sizes.tcl [--design DESIGN]` | the sizes, their design file, benches/dc.sp, benches/loop.sp, benches/loop_inductor.sp, three probes under benches/probes/, the gm/ID tables | at tt, 27 C, VIN 2.0 V, the dc bench beside a hand calculation of the quiescent current and vout, the model's GBW and phase margin at six load conditions beside the loop bench's probe, and the probe beside the inductor break, on standard output; it exits non-zero when either comparison misses 30% in GBW or 10 degrees; its netlists and runs in build/verify/ |
+| `bin/ldo-sizer temperature design/ldo.sizes.tcl [--bench dc] [--jobs N]` | the sizes, benches/dc.sp, signoff/ldo.limits.toml | the bench at five processes, -40 and 125 C, three resistor and capacitor corners and VIN 2.0 and 3.0 V with scaled res_xhigh_po lengths, one line a run on standard output and doc/temperature.md; it exits non-zero when a run fails; its runs in build/temperature/ |
+| `make temperature [JOBS=N]` | as above | the same run on the committed sizes, outside `all` and `test` |
 | `make layout` | layout/*.tcl, the sizes | build/gds/ldo_pass.gds, build/gds/ldo_divider.gds |
 | `make check-guard-ring` | build/gds/ldo_pass.gds | a pass or fail line |
 
-DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one thread in a folder of its own under build/, and reads the kit's corner sections as `.include` lines rather than through `.lib`, which loads the models in a fraction of the time.
+DEVICE is nfet or pfet and L is in um. CORNER is typical, low or high. `temperature` runs N benches side by side, by default one less than the cores that `nproc` reports, each with one ngspice thread. The tool runs every ngspice deck with one thread in a folder of its own under build/, and reads the kit's corner sections as `.include` lines rather than through `.lib`, which loads the models in a fraction of the time.
 
 ## Benches
 
@@ -59,7 +62,7 @@ DEVICE is nfet or pfet and L is in um. The tool runs every ngspice deck with one
 | benches/line_step.sp | vin from 2.0 to 3.0 V in 1 us and back 10 us later, at IL 0 and 20 mA with C_L = 100 pF | overshoot_mv and undershoot_mv for each edge at each load |
 | benches/startup.sp | vin ramped from 0 in 10 us with a 1.8 kOhm load and C_L = 100 pF | startup_us, overshoot_mv, iq_ua at 200 us |
 
-Each bench runs by hand from the project's root, for example `ngspice -b benches/dc.sp`, and signoff runs the dc, loop, load step and line step benches at every corner and the fast load step and start-up benches at tt, 27 C, ss, -40 C and ff, 125 C. doc/loop.md describes the loop benches and doc/transient.md the transient ones. doc/block.md explains why the dc bench is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. The simulated corners do not show the temperature coefficient of res_xhigh_po, which ngspice drops, so the divider current, the reference current and the time constants of the quasi-floating gates are those of 27 C at every temperature. The sizer applies those coefficients by hand (doc/design.md). benches/probes/ holds probe decks that are not part of sign-off.
+Each bench runs by hand from the project's root, for example `ngspice -b benches/dc.sp`, and signoff runs the dc, loop, load step and line step benches at every corner and the fast load step and start-up benches at tt, 27 C, ss, -40 C and ff, 125 C. doc/loop.md describes the loop benches and doc/transient.md the transient ones. doc/block.md explains why the dc bench is a transient: the res_xhigh_po model lets ngspice settle on false solutions in a dc analysis of this loop. ngspice drops the temperature coefficient of res_xhigh_po, so the simulated corners hold the divider and the R_QFG of the quasi-floating gates at their 27 C values, and the divider current and the gates' time constants are those of 27 C at every temperature. The reference resistor, the shift resistors of the replica biases, R_CC and R_M are res_high_po, which ngspice simulates at temperature. The sizer applies the res_xhigh_po coefficients by hand (doc/design.md), and `make temperature` runs the dc bench at -40 and 125 C with every res_xhigh_po length scaled by them (doc/temperature.md). benches/probes/ holds probe decks that are not part of sign-off.
 
 The committed sizes design/ldo.sizes.tcl and netlists in cells/ are generated and say so in their first line. signoff's `rebuilt` check compares them with the copies that `make` writes to build/design/ and build/cells/, so the sizes must be what the sizer gives from the gm/ID tables.
 
@@ -75,3 +78,4 @@ The committed sizes design/ldo.sizes.tcl and netlists in cells/ are generated an
 | doc/loop.md | the loop benches, their checks, the loop figures and the model against the probe |
 | doc/layout.md | the drawn cells, their ports, arrangement and straps |
 | doc/runtime.md | measured run times of the checks and of one transient |
+| doc/temperature.md | the dc bench at -40 and 125 C with res_xhigh_po scaled by hand, generated by `make temperature` |

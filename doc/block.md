@@ -31,7 +31,7 @@ Besides the ports, the dc bench reads two inner nets, gate (the pass gate) and o
 
 ### Bias
 
-A beta multiplier sets the reference current. MB1 (two nfet units of 1/4 um) and MB2 (sixteen units) are mirrored by the pfet pair MB3 and MB4, and R_B of 148.8 kOhm degenerates MB2. At tt, 27 C the reference carries 0.73 uA in each branch, against the sizer's 0.66 uA from the nfet table. Every bias current is a whole number of units of MB3 (2/4 um) or MB1 (1/4 um), because the kit's threshold depends on the width of a device, and a mirror of a 2 um to a 4 um device gave 1.65 where 2.0 was drawn.
+A beta multiplier sets the reference current. MB1 (two nfet units of 1/4 um) and MB2 (sixteen units) are mirrored by the pfet pair MB3 and MB4, and R_B, 147.35 um of res_high_po (147.6 kOhm), degenerates MB2. At tt, 27 C the reference carries 0.74 uA in each branch, against the sizer's 0.66 uA from the nfet table. Every bias current is a whole number of units of MB3 (2/4 um) or MB1 (1/4 um), because the kit's threshold depends on the width of a device, and a mirror of a 2 um to a 4 um device gave 1.65 where 2.0 was drawn.
 
 The start-up is three 0.42/20 um pfets in series from vin to node st, with their gates on vss. While the reference is off, st is high and MS3 passes current from MB3's gate into MB1's. Once the reference runs, MS2, four units of MB1, pulls st low and MS3 turns off. A first version with the pull-up gate on vref left the reference in a state of a few nanoamps at 27 C and -40 C, where the supply ramp of the dc bench never started the block.
 
@@ -40,16 +40,16 @@ The start-up is three 0.42/20 um pfets in series from vin to node st, with their
 | tail (I_B of M11 and M12) | 2 pfet | MPT |
 | bn (V_BN current) | 1 pfet | MPBN |
 | vcn | 2 pfet into MCN | MCN, one unit of M13's 1/2 um |
-| vn | 1 pfet | MNR, one unit of MO1's 2/1 um, with R_N of 100.1 um between gate and drain |
-| vnc | 1 pfet | MCR, as MC, with R_C of 75.95 um, its source on vn |
-| vbp | 1 nfet sink | MBP, one unit of M5, below R_BP of 80.85 um from vin |
-| vp | 1 nfet sink | MUR, one unit of MU1, with R_P of 87.15 um between drain and gate |
+| vn | 1 pfet | MNR, one unit of MO1's 2/1 um, with R_N of 736.05 um between gate and drain |
+| vnc | 1 pfet | MCR, as MC, with R_C of 559.3 um, its source on vn |
+| vbp | 1 nfet sink | MBP, one unit of M5, below R_BP of 596.05 um from vin |
+| vp | 1 nfet sink | MUR, one unit of MU1, with R_P of 641.55 um between drain and gate |
 
-Each replica shifts its output toward cut-off by the drop of its resistor, which carries the replica's own current. V_N is MNR's drain, 0.27 V below its gate, and V_P is MUR's drain, 0.24 V above its gate. The clamp's gate V_NC sits one MCR gate-source voltage less 0.21 V above V_N, so MC stays off at rest and conducts once MO1's gate falls below V_N.
+Each replica shifts its output toward cut-off by the drop of its resistor, which carries the replica's own current. R_B and the shift resistors are res_high_po of the 0.35 um body, whose temperature coefficient ngspice applies, so the corners show the bias as it is at temperature. As res_xhigh_po they had read their 27 C value at every corner, and the block drew 29.4 to 30.8 uA at 125 C, VIN 3.0 V once their lengths were scaled by hand (review of the as-built block, finding 5). V_N is MNR's drain, 0.27 V below its gate, and V_P is MUR's drain, 0.24 V above its gate. The clamp's gate V_NC sits one MCR gate-source voltage less 0.21 V above V_N, so MC stays off at rest and conducts once MO1's gate falls below V_N.
 
 ### First stage
 
-M11 and M12, with gates on vref and fb, share their source x and their drain tail. The tail current enters at tail, and M9, whose gate is tail, sinks whatever x must carry, so x sits one follower gate-source voltage below the larger of vref and fb. M1 and M2 are two follower units each and carry twice the tail current at balance. The cascodes M3, M4 (V_BN) and M5, M6 (V_BP) and the loads M7, M8 form the telescopic stage, with the diode on the vref side and the output v1 on the fb side, so that a rise of fb lowers v1. V_BN is made here, as MBN (one unit of M3) above R_BN of 80.85 um into x, so that M1 and M2 keep 0.22 V of drain-source voltage wherever x goes. The architecture's M10 and second I_B source are not needed in this arrangement.
+M11 and M12, with gates on vref and fb, share their source x and their drain tail. The tail current enters at tail, and M9, whose gate is tail, sinks whatever x must carry, so x sits one follower gate-source voltage below the larger of vref and fb. M1 and M2 are two follower units each and carry twice the tail current at balance. The cascodes M3, M4 (V_BN) and M5, M6 (V_BP) and the loads M7, M8 form the telescopic stage, with the diode on the vref side and the output v1 on the fb side, so that a rise of fb lowers v1. V_BN is made here, as MBN (one unit of M3) above R_BN of 596.05 um of res_high_po into x, so that M1 and M2 keep 0.22 V of drain-source voltage wherever x goes. The architecture's M10 and second I_B source are not needed in this arrangement.
 
 ### Second stage and compensation
 
