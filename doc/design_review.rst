@@ -190,7 +190,7 @@ The findings were made on the cells of the dc bench's block, before the compensa
      - high
      - R_B and the replica shift resistors become res_high_po, which ngspice simulates at temperature. The sizer adds the divider's hidden rise and holds iq at 125 C to 27 uA.
      - The iq row at every corner, and the dc bench with scaled res_xhigh_po lengths at 125 C, including the low resistor corner.
-     - no. The dc bench on a copy of cells/ with every res_xhigh_po length multiplied by 0.78, on commit 2839f25 at 125 C and VIN 3.0 V, drew 29.4 to 30.8 uA over the five processes and 38.4 uA at tt with low resistors and capacitors (miss:asbuilt_iq_125c)
+     - yes, on the schematic. Before the change, the dc bench on a copy of cells/ with every res_xhigh_po length multiplied by 0.78, on commit 2839f25 at 125 C and VIN 3.0 V, drew 29.4 to 30.8 uA over the five processes and 38.4 uA at tt with low resistors and capacitors. R_B and the shift resistors are now res_high_po, the sizer estimates 22.0 uA at ss, 125 C, VIN 3.0 V and refuses more than 27 uA (tests size-11.1 to size-11.9), the iq row reads at most 21.2 uA over the corners, and ``make temperature`` on commit b05a026 reads at most 27.45 uA over 60 runs, at ss, 125 C with low resistors and capacitors, VIN 3.0 V (doc/temperature.md)
 
 Review of the large-signal change
 ---------------------------------

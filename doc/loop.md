@@ -25,7 +25,7 @@ The 10 uA step at IL = 0 is not a small signal. With C_L = 100 pF it moves vout 
 
 ngspice's gmin stepping lands on false solutions of this block at some corners, with about a kilovolt across a divider unit where the res_xhigh_po model turns negative, and source stepping trips over the same model's power terms. The deck therefore finds each operating point by a transient of 150 us from all nodes at zero with the sources ramped over 10 us (`optran`), long enough for the slowest start-up with the compensation below, which 60 us was not at ff, 125 C, VIN 2.0 V with loads, and repeats it with a 130 ns and a 70 ns step where the point is false. The load of the ac runs is a transconductance from a 1 V source, so that it ramps with the supplies. A point is false where vout lies outside 1.7 to 1.9 V, the vin current outside IL to IL + 1 mA, or the divider current outside 1 to 10 uA. Before each pulse the transient must hold vout within 1.7 to 1.9 V as well.
 
-The ring-down transients do not start from an operating point. A transient started from one, found in the same way, began at some corners in a false solution other than the one that the op command had found, with vout above vin or below ground, so the transient now starts with every node at zero and vin ramped by a pwl that the deck sets with `alter` after the ac runs. The deck also selects ngspice's Sparse solver over the KLU that signoff sets for every simulation, since with KLU its transient operating points failed at 125 C (doc/runtime.md).
+A power-up that leaves vout outside 1.7 to 1.9 V before any first pulse is run again with a 13 ns step in place of 20 ns. The ring-down transients do not start from an operating point. A transient started from one, found in the same way, began at some corners in a false solution other than the one that the op command had found, with vout above vin or below ground, so the transient now starts with every node at zero and vin ramped by a pwl that the deck sets with `alter` after the ac runs. The deck also selects ngspice's Sparse solver over the KLU that signoff sets for every simulation, since with KLU its transient operating points failed at 125 C (doc/runtime.md).
 
 A condition with a false point prints `pm_deg = unmeasured`, which fails the row, unless its ring-down shows a ringing that does not decay, which prints 0. A loop that oscillates has no operating point that a transient reaches, so an oscillating condition always lands here. The end of the transient is taken as the operating point without a further Newton solution, so where the loop is slow to settle the point is a few tenths of a millivolt from the solved one.
 
@@ -138,6 +138,49 @@ Six runs at VIN 3.0 V found no valid operating point or transient at three of th
 | tt 27, high R and C | 3.0 | 82.6 | 34.8 | 71.7 | 53.4 | 68.2 | 69.3 |
 
 The least margin is 30.3 degrees at ff, 125 C, VIN 3.0 V, IL = 1 mA, C_L = 0, and 31 of the 204 values lie under 45 degrees. They fall in three places. At VIN 3.0 V, IL = 1 mA and C_L = 0 every corner reads 30 to 50 degrees, from a ringing near 9 MHz that a lower R_M or R_CC damps. At IL = 0 and C_L = 100 pF the main loop reads 31 to 46 degrees at 125 C, at sf, 27 C and at the low R and C corner, because the pass device then carries only the divider current and its output pole lies near the crossing. At VIN 3.0 V, IL = 1 mA and C_L = 100 pF the cold corners other than ff and the low R and C corner read 34 to 39 degrees, which a higher R_M or a larger C_M raises. The two ends of R_M pull these cases in opposite directions. psrr_1k_db lies between 26.0 dB (sf, 125 C, VIN 2.0 V, IL 20 mA) and 74.0 dB, lower than before because the loop's GBW at 20 mA is now 25 kHz.
+
+### With res_high_po bias resistors
+
+R_B and the shift resistors of the replica biases became res_high_po, whose temperature coefficient ngspice applies (doc/design.md). The same command on commit b05a026, with the compensation unchanged, printed these pm_deg values. At ff, -40 C, VIN 3.0 V the ring-down's power-up with 100 pF ended with vout near -0.6 V at a 20 ns step, and the bench now runs such a power-up again at 13 ns, which gave a valid run.
+
+| Corner | VIN | IL 0, C_L 0 | 1 mA, 0 | 20 mA, 0 | 0, 100 pF | 1 mA, 100 pF | 20 mA, 100 pF |
+|---|---|---|---|---|---|---|---|
+| tt 27 | 2.0 | 83.1 | 87.9 | 85.4 | 51.3 | 89.8 | 85.4 |
+| tt 27 | 3.0 | 82.2 | 34.5 | 66.7 | 50.0 | 64.0 | 63.7 |
+| tt -40 | 2.0 | 84.1 | 80.3 | 85.1 | 57.0 | 81.6 | 85.1 |
+| tt -40 | 3.0 | 83.7 | 33.8 | 37.4 | 55.6 | 39.3 | 38.1 |
+| tt 125 | 2.0 | 83.3 | 92.2 | 86.0 | 44.2 | 92.0 | 86.0 |
+| tt 125 | 3.0 | 80.3 | 34.0 | 75.0 | 45.0 | 74.6 | 71.4 |
+| ss -40 | 2.0 | 84.0 | 75.5 | 85.1 | 55.7 | 76.4 | 85.1 |
+| ss -40 | 3.0 | 83.4 | 32.6 | 37.6 | 54.2 | 37.4 | 37.5 |
+| ss 27 | 2.0 | 83.1 | 84.7 | 85.5 | 50.2 | 87.6 | 85.5 |
+| ss 27 | 3.0 | 81.8 | 32.9 | 37.7 | 48.7 | 40.2 | 38.3 |
+| ss 125 | 2.0 | 87.3 | 97.2 | 86.0 | 41.0 | 97.0 | 85.9 |
+| ss 125 | 3.0 | 79.8 | 33.3 | 70.5 | 43.7 | 72.5 | 67.6 |
+| ff -40 | 2.0 | 84.3 | 86.5 | 85.1 | 58.4 | 88.3 | 85.1 |
+| ff -40 | 3.0 | 83.9 | 34.7 | 66.3 | 56.9 | 61.9 | 63.3 |
+| ff 27 | 2.0 | 82.9 | 89.6 | 85.3 | 53.1 | 89.5 | 85.3 |
+| ff 27 | 3.0 | 82.5 | 34.8 | 71.1 | 51.4 | 67.4 | 68.0 |
+| ff 125 | 2.0 | 82.4 | 90.6 | 85.9 | 47.9 | 90.5 | 85.9 |
+| ff 125 | 3.0 | 80.7 | 35.0 | 78.3 | 46.2 | 77.5 | 75.3 |
+| sf -40 | 2.0 | 84.7 | 83.6 | 85.2 | 57.0 | 83.3 | 85.2 |
+| sf -40 | 3.0 | 83.6 | 33.6 | 37.6 | 55.6 | 39.5 | 38.2 |
+| sf 27 | 2.0 | 85.9 | 92.7 | 85.5 | 41.3 | 92.5 | 85.4 |
+| sf 27 | 3.0 | 82.1 | 34.5 | 66.7 | 50.2 | 63.4 | 63.7 |
+| sf 125 | 2.0 | 100.6 | 113.9 | 85.5 | 33.2 | 113.8 | 85.5 |
+| sf 125 | 3.0 | 80.4 | 34.0 | 73.7 | 45.0 | 73.1 | 70.6 |
+| fs -40 | 2.0 | 84.1 | 79.8 | 85.1 | 57.2 | 81.8 | 85.1 |
+| fs -40 | 3.0 | 83.7 | 33.8 | 37.3 | 55.6 | 39.2 | 37.8 |
+| fs 27 | 2.0 | 82.7 | 87.0 | 85.4 | 51.6 | 89.4 | 85.4 |
+| fs 27 | 3.0 | 82.2 | 34.4 | 66.9 | 50.0 | 64.7 | 63.8 |
+| fs 125 | 2.0 | 81.3 | 90.0 | 86.1 | 46.7 | 89.7 | 86.1 |
+| fs 125 | 3.0 | 80.1 | 33.7 | 74.5 | 44.6 | 75.9 | 71.7 |
+| tt 27, low R and C | 2.0 | 83.2 | 85.7 | 85.4 | 43.2 | 84.9 | 85.4 |
+| tt 27, low R and C | 3.0 | 81.8 | 40.0 | 64.2 | 43.9 | 34.7 | 59.9 |
+| tt 27, high R and C | 2.0 | 82.9 | 89.8 | 85.4 | 54.8 | 89.7 | 85.4 |
+| tt 27, high R and C | 3.0 | 82.4 | 30.9 | 69.4 | 52.9 | 67.9 | 67.1 |
+
+The least margin is 30.9 degrees at tt with high R and C, VIN 3.0 V, IL = 1 mA, C_L = 0, and 43 of the 204 values lie under 45 degrees. The three places of the section above remain, and IL = 20 mA at VIN 3.0 V now reads 37.3 to 38.3 degrees at -40 C at every process but ff and at ss, 27 C, with either C_L. psrr_1k_db lies between 26.2 and 74.1 dB.
 
 ### The model against the probe
 
