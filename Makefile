@@ -26,7 +26,7 @@ build/gmid/pfet_%.tsv: gmid/pfet.sp $(PACKAGE) bin/ldo-sizer
 # rebuilt check compares with it.
 sizes: $(SIZED)
 
-$(SIZED): $(DESIGN) $(GMID_TABLES) gmid/passives.sp gmid/pass_finger.sp gmid/pass_small_signal.sp gmid/block_rest.sp $(PACKAGE) bin/ldo-sizer
+$(SIZED): $(DESIGN) $(GMID_TABLES) gmid/passives.sp gmid/pass_finger.sp gmid/pass_small_signal.sp gmid/block_rest.sp gmid/detectors.sp $(PACKAGE) bin/ldo-sizer
 	bin/ldo-sizer size $(DESIGN) --out $@
 
 netlist: $(CELLS:%=build/cells/%.spice)

@@ -11,6 +11,10 @@ targets {
     load_capacitances {0 100e-12}
     iq 30e-6
     iq_hot 27e-6
+    load_edge 1e-6
+    undershoot 0.3
+    overshoot 0.2
+    gate_slew 5e6
     phase_margin 45
     sigma_vout 9e-3
     temperatures {-40 27 125}
@@ -103,6 +107,8 @@ trec {
     clamp {w 4 l 1}
     undershoot {w 1.5 l 2 m 8}
     mirror {w 3 l 0.5}
+    swing 0.15
+    rest_budget 1.5e-6
 }
 
 # step 6: each coupling capacitor with its R_QFG

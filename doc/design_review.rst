@@ -172,13 +172,13 @@ The findings were made on the cells of the dc bench's block, before the compensa
      - blocking
      - A gate slew of at least 5 V/us, detectors sized from a gate charge budget, and the injection node chosen with the load step bench (architecture, Large-signal response).
      - The undershoot row at every corner, with the options' figures in doc/transient.md.
-     - the bench, yes. The row is not met, 862.7 mV at ss, 125 C, VIN 2.0 V (ldo:spec:undershoot/schematic, doc/transient.md)
+     - the bench, yes. The row is not met, 862.7 mV at ss, 125 C, VIN 2.0 V (ldo:spec:undershoot/schematic, doc/transient.md). Step 10 of the sizer prints the budget: 17.4 pC of gate charge, 317 uA over the 54.8 ns to the limit, and a gate slew of 0.127 V/us down from MU3. No option is built yet
    * - 3
      - A release from 20 mA in 1 us carries vout to vin, because the pass gate rises at 0.2 V/us and MO1 follows the gate.
      - blocking
      - The same slew target, and an overshoot detector coupled to vout.
      - The overshoot row at every corner.
-     - the bench, yes. The row is not met, vout reaches vin after every release (ldo:spec:overshoot/schematic, doc/transient.md)
+     - the bench, yes. The row is not met, vout reaches vin after every release (ldo:spec:overshoot/schematic, doc/transient.md). Step 10 prints a gate slew of 0.135 V/us up. MO1 coupled to vout instead of the gate, tried by hand, still let the first release reach vin
    * - 4
      - A vin step from 2.0 to 3.0 V in 1 us carries vout to vin at IL = 0, and the step back drops it far below 1.8 V, because the pass gate is held by its capacitance to ground while the pass device's source moves.
      - blocking
@@ -210,7 +210,7 @@ Review of the large-signal change
      - blocks a binding row
      - The slew current comes from the detectors. The first stage stays class A and may take the two-follower form where the bench shows that it helps the release.
      - Step 10's slew figure against a hand calculation and a transient of the gate node, and the overshoot row at every corner.
-     - the overshoot row, on the schematic, not met (ldo:spec:overshoot/schematic). Step 10 is not built
+     - the overshoot row, on the schematic, not met (ldo:spec:overshoot/schematic). Step 10 prints the slew I/(C_M + C_CC) in both directions, 0.127 and 0.135 V/us, and the 97.4 uA that 5 V/us needs, held to a hand calculation and a transient of the gate node (tests size-12.1 and size-12.3). It does not yet refuse
    * - 2
      - An inner loop with a damping ratio of 0.1, about 11 degrees, rings down to half within about one period, so a test of halving within a few periods passes it.
      - risks a binding row
@@ -222,7 +222,7 @@ Review of the large-signal change
      - risks a binding row
      - Detectors are sized at 125 C and the slow corner, with C_M + C_CC near 2 pF or a larger resting current or swing.
      - Step 10's detector figure at 125 C against an operating point, and the undershoot and overshoot rows at 125 C.
-     - the rows, on the schematic, not met, the undershoot worst at 125 C (ldo:spec:undershoot/schematic). Step 10 is not built
+     - the rows, on the schematic, not met, the undershoot worst at 125 C (ldo:spec:undershoot/schematic). Step 10 finds MU1 at 1.42 uA and MO1 at 1.04 uA at a 150 mV swing at ss, 125 C, within 2% of an operating point of the detectors alone (test size-12.2). The detectors are not resized yet
    * - 4
      - With detectors into v1 through 1:8, the residual of MU1 against MU1R on a 1 V/us vin step has a sigma of 0.5 to 0.63 uA before the mirror, and 4 to 5 uA after it, over the 1.4 uA that the first stage sinks.
      - risks a binding row

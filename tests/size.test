@@ -134,7 +134,7 @@ test size-6.2 {the sizer prints its decision and basis for every step} -body {
         }
     }
     set steps
-} -result {divider pass reference bias first second qfg compensation mismatch quiescent}
+} -result {divider pass reference bias first second qfg compensation mismatch budget quiescent}
 
 test size-6.3 {a full load of 10 mA halves the pass device, as the hand ratio 10/20 predicts within 25%} -body {
     set design [ldosizer::size::read design/ldo.tcl]
@@ -260,5 +260,49 @@ test size-11.8 {a res_high_po length missing or garbled in the design file is re
     list [refusal {ldosizer::size::check $design}] \
         [refusal {ldosizer::size::check [design_with {compensation.r_m_length forty}]}]
 } -match glob -result {{missing key compensation.r_cc_length} {*compensation.r_m_length*forty*}}
+
+test size-12.1 {the budget at one point against a hand calculation, with unequal currents down and up} -body {
+    set figures [ldosizer::size::budget_figures {load 20e-3 edge 1e-6 capacitance 100e-12 undershoot 0.3 overshoot 0.2
+        gate 3e-12 compensation 2e-12 coupling 0.8e-12 swing 0.45 down 20e-6 up 6e-6 slew 5e6}]
+    set hand [dict create undershoot_time [expr {sqrt(2 * 100e-12 * 0.3 / 2e4)}] overshoot_time [expr {sqrt(2 * 100e-12 * 0.2 / 2e4)}] \
+        node 5.8e-12 charge [expr {5.8e-12 * 0.45}] slew_down 10e6 slew_up 3e6 slew_current 10e-6]
+    dict set hand charge_current [expr {[dict get $hand charge] / [dict get $hand undershoot_time]}]
+    set misses {}
+    dict for {name value} $hand {
+        if {abs([dict get $figures $name] / $value - 1) > 1e-9} {
+            lappend misses "$name [dict get $figures $name], hand $value"
+        }
+    }
+    list [format %.2f [expr {[dict get $figures undershoot_time] * 1e9}]] $misses
+} -result {54.77 {}}
+
+set budget [dict get $full budget]
+
+# The detector deck finds each detector's gate voltage from its replica; an
+# operating point of the detectors alone at those voltages must give the
+# currents that the budget takes.
+test size-12.2 {each detector's current at the coupled swing at ss, 125 C lies within 2% of an operating point at its gate voltage} -body {
+    set figures [ldosizer::ngspice::run [file join $root tests cases detector_point.sp] [file join $work detector_point] \
+        -corner [dict get $budget corner] -temp [dict get $budget temp] \
+        -params [list vsg [dict get $budget mu1_vsg] vgs [dict get $budget mo1_vgs]] -figures {mu1_a mo1_a}]
+    set mu1 [lindex [dict get $figures mu1_a] 0]
+    set mo1 [lindex [dict get $figures mo1_a] 0]
+    list [expr {abs([dict get $budget mu1_swing] / $mu1 - 1) < 0.02}] [expr {abs([dict get $budget mo1_swing] / $mo1 - 1) < 0.02}] \
+        [expr {[dict get $budget mu1_swing] > 2 * [dict get $budget mu1_rest]}]
+} -result {1 1 1}
+
+test size-12.3 {the gate slew down and up against a transient of the compensation capacitance driven by each current} -body {
+    set inputs [dict get $budget inputs]
+    set result {}
+    foreach direction {down up} sign {1 -1} {
+        set figures [ldosizer::ngspice::run [file join $root tests cases gate_node.sp] [file join $work gate_$direction] \
+            -params [list capacitance [dict get $inputs compensation] current [expr {$sign * [dict get $inputs $direction]}]] \
+            -figures slope_v_per_us]
+        set slope [expr {[lindex [dict get $figures slope_v_per_us] 0] * 1e6}]
+        set expected [expr {-$sign * [dict get $budget slew_$direction]}]
+        lappend result [expr {abs($slope / $expected - 1) < 0.01}]
+    }
+    set result
+} -result {1 1}
 
 cleanupTests

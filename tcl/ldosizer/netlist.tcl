@@ -7,6 +7,9 @@ namespace eval ldosizer::netlist {
     variable xhigh sky130_fd_pr__res_xhigh_po_0p35
     variable high sky130_fd_pr__res_high_po_0p35
 
+    # MU3 to MU2, the undershoot path's mirror into the pass gate
+    variable undershoot_ratio 2
+
     # every cell in the order the files are written, with its ports
     variable cells {
         ldo_pass         {vout gate vin vss}
@@ -237,7 +240,8 @@ proc ldosizer::netlist::trec {sizes source} {
     append text [mos XMR1 n ur ur vss [dict get $trec mirror]]
     append text [mos XMR2 n u ur vss [dict get $trec mirror]]
     append text [mos XMU2 n u u vss [dict get $trec mirror]]
-    append text [mos XMU3 n gate u vss [dict get $trec mirror] 2]
+    variable undershoot_ratio
+    append text [mos XMU3 n gate u vss [dict get $trec mirror] $undershoot_ratio]
     append text ".ends ldo_trec\n"
     return $text
 }

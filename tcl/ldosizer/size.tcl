@@ -5,6 +5,7 @@ namespace eval ldosizer::size {
     variable passives_deck [file join $ldosizer::gmid::decks passives.sp]
     variable pass_deck [file join $ldosizer::gmid::decks pass_small_signal.sp]
     variable rest_deck [file join $ldosizer::gmid::decks block_rest.sp]
+    variable detector_deck [file join $ldosizer::gmid::decks detectors.sp]
 
     # The kit's resistor corners: tt, low (ll) and high (hh) resistors and
     # capacitors, with the res_xhigh_po sheet resistance of each.
@@ -33,6 +34,10 @@ namespace eval ldosizer::size {
         targets.load_capacitances   list
         targets.iq                  positive
         targets.iq_hot              positive
+        targets.load_edge           positive
+        targets.undershoot          positive
+        targets.overshoot           positive
+        targets.gate_slew           positive
         targets.phase_margin        positive
         targets.sigma_vout          positive
         targets.temperatures        list
@@ -93,6 +98,8 @@ namespace eval ldosizer::size {
         trec.clamp                  size
         trec.undershoot             size
         trec.mirror                 size
+        trec.swing                  positive
+        trec.rest_budget            positive
         qfg.coupling_units          count
         qfg.time_constant           pair
         qfg.coupled_fraction        positive
@@ -719,7 +726,7 @@ proc ldosizer::size::pass_parameters {design pass divider folder} {
             vin [lindex [dict get $design targets vin] 0] \
             vsd [expr {[lindex [dict get $design targets vin] 0] - [dict get $design targets vout]}] \
             rest $rest light [lindex $currents 1] full [lindex $currents 2]] \
-        -figures {gm_rest gds_rest cgg_rest cdd_rest gm_light gds_light cgg_light cdd_light gm_full gds_full cgg_full cdd_full}]
+        -figures {vsg_rest vsg_full gm_rest gds_rest cgg_rest cdd_rest gm_light gds_light cgg_light cdd_light gm_full gds_full cgg_full cdd_full}]
     set result {}
     foreach current $currents name {rest light full} {
         set value {}
@@ -729,7 +736,7 @@ proc ldosizer::size::pass_parameters {design pass divider folder} {
         dict set value c_drain [expr {$count * [lindex [dict get $figures cdd_$name] 0]}]
         dict set result $current $value
     }
-    return $result
+    return [list $result [expr {[lindex [dict get $figures vsg_full] 0] - [lindex [dict get $figures vsg_rest] 0]}]]
 }
 
 proc ldosizer::size::small_signal {device length current width} {
@@ -872,6 +879,90 @@ proc ldosizer::size::compensation {design passives first second pass_small} {
     return [dict create sizes $sizes evaluated $evaluated]
 }
 
+# design procedure step 10, the large-signal budget
+proc ldosizer::size::budget_figures {inputs} {
+    dict with inputs {
+        set slope [expr {$load / $edge}]
+        set figures [dict create \
+            undershoot_time [expr {sqrt(2 * $capacitance * $undershoot / $slope)}] \
+            overshoot_time [expr {sqrt(2 * $capacitance * $overshoot / $slope)}] \
+            node [expr {$gate + $compensation + $coupling}]]
+        dict set figures charge [expr {[dict get $figures node] * $swing}]
+        dict set figures charge_current [expr {[dict get $figures charge] / [dict get $figures undershoot_time]}]
+        dict set figures slew_down [expr {$down / $compensation}]
+        dict set figures slew_up [expr {$up / $compensation}]
+        dict set figures slew_current [expr {$slew * $compensation}]
+    }
+    return $figures
+}
+
+# The detectors at the hottest temperature and the slow corner, where a
+# weak-inversion device gains least from a coupled swing. The pass gate is
+# pulled down by MU3 with MU1's excess over MU1R, and pulled up only through
+# v1 by the first stage, which gives at most twice its resting branch current.
+proc ldosizer::size::budget {design result folder} {
+    variable detector_deck
+    set targets [dict get $design targets]
+    set trec [dict get $design trec]
+    set bias [dict get $design bias]
+    set passives [dict get $result passives]
+    set unit [dict get $passives tt mim]
+    set hottest [tcl::mathfunc::max {*}[dict get $targets temperatures]]
+    set undershoot [dict get $trec undershoot]
+    set overshoot [dict get $trec overshoot]
+    set mirror [dict get $trec mirror]
+    set count [expr {[dict exists $undershoot m] ? [dict get $undershoot m] : 1}]
+    set overshoot_count [expr {[dict exists $overshoot m] ? [dict get $overshoot m] : 1}]
+    set figures [ldosizer::ngspice::run $detector_deck [file join $folder detectors] -corner ss -temp $hottest \
+        -params [list vin [lindex [dict get $targets vin] 0] vout [dict get $targets vout] \
+            p_w [dict get $undershoot w] p_l [dict get $undershoot l] p_m $count \
+            n_w [dict get $overshoot w] n_l [dict get $overshoot l] n_m $overshoot_count \
+            mirror_w [dict get $mirror w] mirror_l [dict get $mirror l] \
+            unit_current [dict get $result reference unit_current] \
+            p_shift [dict get $bias p_shift] n_shift [dict get $bias n_shift] swing [dict get $trec swing]] \
+        -figures {mu1_rest mo1_rest mu1_swing mo1_swing p_swing_vsg n_swing_vgs}]
+    foreach name {mu1_rest mo1_rest mu1_swing mo1_swing p_swing_vsg n_swing_vgs} {
+        set $name [lindex [dict get $figures $name] 0]
+    }
+    set ratio $ldosizer::netlist::undershoot_ratio
+    set first [dict get $result first sizes]
+    set branch [expr {[dict get $result first tail] * [drawn_width [dict get $first input]] / [drawn_width [dict get $first follower]]}]
+    set compensation [dict get $result compensation sizes]
+    set full [lindex [lsort -real [dict get $targets load_currents]] end]
+    set inputs [dict create \
+        load [tcl::mathfunc::max {*}[dict get $targets load_currents]] \
+        capacitance [tcl::mathfunc::max {*}[dict get $targets load_capacitances]] \
+        edge [dict get $targets load_edge] undershoot [dict get $targets undershoot] overshoot [dict get $targets overshoot] \
+        gate [dict get $result pass_small $full c_gate] \
+        compensation [expr {([dict get $compensation c_cc_units] + [dict get $compensation c_m_units]) * $unit}] \
+        coupling [expr {[dict get $design qfg coupling_units] * $unit}] \
+        swing [dict get $result pass_swing] \
+        down [expr {$ratio * ($mu1_swing - $mu1_rest)}] up [expr {2 * $branch}] \
+        slew [dict get $targets gate_slew]]
+    set budget [budget_figures $inputs]
+    dict with budget {}
+    set resting [expr {2 * $mu1_rest + $mo1_rest}]
+
+    decide [format "budget: %.1f ns to the undershoot limit and %.1f ns to the overshoot limit, the load changing at %.3g mA/us into %.3g pF" \
+        [expr {$undershoot_time * 1e9}] [expr {$overshoot_time * 1e9}] \
+        [expr {[dict get $inputs load] / [dict get $inputs edge] * 1e-3}] [expr {[dict get $inputs capacitance] * 1e12}]]
+    decide [format "budget: pass gate swing %.3f V from the divider current to full load, node %.3g pF (MP %.3g pF, C_CC and C_M %.3g pF, C_D1 %.3g pF), charge %.3g pC, %s within the time to the undershoot limit (pass sweep, tt, 27 C)" \
+        [dict get $inputs swing] [expr {$node * 1e12}] [expr {[dict get $inputs gate] * 1e12}] \
+        [expr {[dict get $inputs compensation] * 1e12}] [expr {[dict get $inputs coupling] * 1e12}] \
+        [expr {$charge * 1e12}] [format_current $charge_current]]
+    decide [format "budget: MU1 rests at %s and gives %s at a %g mV swing, MO1 %s and %s, at ss, %g C (detector op)" \
+        [format_current $mu1_rest] [format_current $mu1_swing] [expr {[dict get $trec swing] * 1e3}] \
+        [format_current $mo1_rest] [format_current $mo1_swing] $hottest]
+    decide [format "budget: gate slew %.3g V/us down from MU3 at 1:%g, %.3g V/us up from the first stage's %s, into C_CC and C_M; %g V/us needs %s" \
+        [expr {$slew_down * 1e-6}] $ratio [expr {$slew_up * 1e-6}] [format_current [dict get $inputs up]] \
+        [expr {[dict get $inputs slew] * 1e-6}] [format_current $slew_current]]
+    decide [format "budget: detectors at rest %s against %s for the transient enhancement circuit; neither figure is judged until the large-signal circuit is chosen" \
+        [format_current $resting] [format_current [dict get $trec rest_budget]]]
+    return [dict merge $budget [dict create mu1_rest $mu1_rest mo1_rest $mo1_rest mu1_swing $mu1_swing \
+        mo1_swing $mo1_swing mu1_vsg $p_swing_vsg mo1_vgs $n_swing_vgs resting $resting inputs $inputs \
+        corner ss temp $hottest]]
+}
+
 # The simulated rest current misses only the divider's rise with temperature,
 # since every bias resistor is res_high_po, whose coefficient ngspice applies,
 # and the R_QFG carry no dc current. Each estimate adds that rise by hand.
@@ -969,7 +1060,7 @@ proc ldosizer::size::run {design folder} {
     set first [first $design $passives $reference]
     set second [second $design $reference $pass]
     set qfg [qfg $design $passives $reference $second]
-    set pass_small [pass_parameters $design $pass $divider $folder]
+    lassign [pass_parameters $design $pass $divider $folder] pass_small pass_swing
     set compensation [compensation $design $passives $first $second $pass_small]
 
     set sigma [sigma_check [dict get $divider sigma] [dict get $first offset] [dict get $design targets sigma_vout]]
@@ -977,7 +1068,9 @@ proc ldosizer::size::run {design folder} {
         [expr {$sigma * 1e3}] [expr {[dict get $divider sigma] * 1e3}] [expr {[dict get $first offset] * 1e3}]]
 
     set result [dict create passives $passives divider $divider pass $pass reference $reference bias $bias \
-        first $first second $second qfg $qfg pass_small $pass_small compensation $compensation sigma $sigma]
+        first $first second $second qfg $qfg pass_small $pass_small pass_swing $pass_swing \
+        compensation $compensation sigma $sigma]
+    dict set result budget [budget $design $result $folder]
     set estimates [hot_estimates $design $result [file join $folder rest]]
     dict set result hot [hot_check $estimates [dict get $design targets iq_hot]]
     dict set result hot_estimates $estimates

@@ -39,7 +39,7 @@ The tools must be on the PATH, and `PDK_ROOT` must hold sky130A.
 | `bin/ldo-sizer pass design/ldo.sizes.tcl` | gmid/pass_finger.sp, the sizes | the pass device finger count and the top of the pass-gate range, on standard output |
 | `bin/ldo-sizer model FILE` | a parameter file such as tests/cases/model_first_cut.tcl | the closed-form terms, GBW, phase margin and right-half-plane counts at each load condition, on standard output |
 | `bin/ldo-sizer fom FILE` | measured figures such as tests/cases/fom_reference_paper.tcl | the reference paper's three figures of merit, on standard output |
-| `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp, gmid/block_rest.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
+| `bin/ldo-sizer size design/ldo.tcl [--out SIZES]` | the design targets and choices, the gm/ID tables, gmid/passives.sp, gmid/pass_finger.sp, gmid/pass_small_signal.sp, gmid/block_rest.sp, gmid/detectors.sp | each sizing decision with its basis on standard output, and the sizes file (doc/design.md) |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl [--out FOLDER]` | the sizes | the eight cells of the block, ldo.spice and ldo_*.spice, in cells/ or FOLDER |
 | `bin/ldo-sizer netlist design/ldo.sizes.tcl --out FOLDER --temperature T --corner CORNER` | the sizes | a copy of the cells in FOLDER for T C, with every res_xhigh_po length multiplied by its body factor at the typical, low or high resistor corner, never in cells/ |
 | `bin/ldo-sizer verify design/ldo.sizes.tcl [--design DESIGN]` | the sizes, their design file, benches/dc.sp, benches/loop.sp, benches/loop_inductor.sp, three probes under benches/probes/, the gm/ID tables | at tt, 27 C, VIN 2.0 V, the dc bench beside a hand calculation of the quiescent current and vout, the model's GBW and phase margin at six load conditions beside the loop bench's probe, and the probe beside the inductor break, on standard output; it exits non-zero when either comparison misses 30% in GBW or 10 degrees; its netlists and runs in build/verify/ |

@@ -6,7 +6,7 @@ design/ldo.sizes.tcl is generated and says so in its first line. `make` writes a
 
 ## Running
 
-`bin/ldo-sizer size DESIGN [--out SIZES]` prints one line for each decision with its basis and then writes SIZES, by default the design file's name with `.sizes.tcl`. It reads the gm/ID tables of build/gmid/ (`make gmid`) and runs its ngspice decks in build/sizer/. A missing table or key, a garbled file or a refused target stops the run before anything is written, and the old sizes file stays as it was. Each refusal names the target that it breaks. The sizer takes about 12 s, of which six runs of the block at rest take 5 s.
+`bin/ldo-sizer size DESIGN [--out SIZES]` prints one line for each decision with its basis and then writes SIZES, by default the design file's name with `.sizes.tcl`. It reads the gm/ID tables of build/gmid/ (`make gmid`) and runs its ngspice decks in build/sizer/. A missing table or key, a garbled file or a refused target stops the run before anything is written, and the old sizes file stays as it was. Each refusal names the target that it breaks. The sizer takes about 13 s, of which six runs of the block at rest take 5 s.
 
 `bin/ldo-sizer verify design/ldo.sizes.tcl` checks the sizes by simulation at tt, 27 C, VIN = 2.0 V. It runs the sizer again on design/ldo.tcl and refuses a sizes file that differs from what the sizer writes, so that the model's figures belong to the simulated netlist. It then prints the dc bench beside the hand calculation of the quiescent current and vout, the model's GBW and phase margin at the six load conditions beside the Tian probe of benches/loop.sp, and that probe beside the inductor break of benches/loop_inductor.sp. doc/loop.md describes both benches and gives the comparison.
 
@@ -22,6 +22,9 @@ design/ldo.sizes.tcl is generated and says so in its first line. `make` writes a
 | targets.load_capacitances | 0 100e-12 | the load capacitances of the model's conditions, F |
 | targets.iq | 30e-6 | quiescent current limit, A |
 | targets.iq_hot | 27e-6 | greatest quiescent current estimated at the hottest temperature and the highest vin, at typical resistors, A |
+| targets.load_edge | 1e-6 | the load step's edge from 0 to the largest load, s |
+| targets.undershoot, targets.overshoot | 0.3, 0.2 | the load step's limits, V |
+| targets.gate_slew | 5e6 | the pass gate's slew in both directions that the large-signal budget asks for, V/s |
 | targets.phase_margin | 45 | least phase margin, degrees |
 | targets.sigma_vout | 9e-3 | greatest sigma(vout) from mismatch, V |
 | targets.temperatures | -40 27 125 | temperatures at which resistor values are worked out |
@@ -40,6 +43,7 @@ design/ldo.sizes.tcl is generated and says so in its first line. `make` writes a
 | 6, quasi-floating gates | qfg.* | each R_QFG in whole squares for the time constant at the geometric middle of the window, judged at tt, both res corners, -40 and 125 C and both combinations, with the coupled fraction |
 | 5 and 7, compensation | compensation.* | C_CB in whole MIM units for compensation.gbw; R_CC and R_M of the design file rounded to whole squares of res_high_po; the model evaluated with the rounded values, its margins and p2/z2 printed, and the R_CC that the p2/z2 window needs |
 | 8, mismatch | targets.sigma_vout | the divider and the first stage's offset together, refused above the target |
+| 10, large-signal budget | targets.load_edge, undershoot, overshoot, gate_slew, trec.swing, trec.rest_budget | runs gmid/detectors.sp at ss and the hottest temperature, where MU1's and MO1's gates sit at their replicas' voltages less the shift, and again opened by trec.swing, and prints the time to each limit, the pass gate's swing, node capacitance and charge, the gate slew down from MU3 and up from the first stage into C_CC and C_M, and the detectors' resting current against trec.rest_budget; nothing of it is judged until the large-signal circuit is chosen |
 | quiescent current | targets.iq_hot | writes the sized block to build/sizer/rest/ and runs gmid/block_rest.sp, the dc bench's power-up and rest, at the hottest temperature and the highest vin at the five processes and at tt with low resistors and capacitors, adds the divider's rise by hand, and refuses a greatest estimate at typical resistors above the target |
 | 9, simulation | | `bin/ldo-sizer verify`, as above |
 
@@ -73,6 +77,7 @@ From `bin/ldo-sizer size design/ldo.tcl` on commit b05a026, which wrote the comm
 | R_CC, C_CC, R_M, C_M | 30.1 um (30.9 kOhm), 4 units, 39.9 um (40.7 kOhm), 20 units |
 | model margin | least 57.9 degrees at IL = 1 mA, C_L = 0, at a second crossing near 40 MHz, and 77.2 degrees at IL = 0, C_L = 100 pF |
 | sigma(vout) | 4.86 mV, 2.47 mV from the divider and 4.19 mV from the first stage |
+| large-signal budget | 54.8 ns to the undershoot limit and 44.7 ns to the overshoot limit; a gate swing of 0.751 V on 23.1 pF, 17.4 pC; gate slew 0.127 V/us down and 0.135 V/us up against 5 V/us, which needs 97.4 uA into the 19.5 pF of C_CC and C_M; detectors at rest 0.51 uA at ss, 125 C against 1.5 uA |
 | quiescent current at 125 C, VIN 3.0 V | 19.9 to 22.0 uA over the five processes, the greatest at ss, 25.8 uA at tt with low resistors and capacitors, each with about 0.83 uA of the divider's rise |
 
 The divider's estimate of 2.47 mV lies within 20% of 100 mismatch samples of the divider alone, which give 2.42 mV (test size-7.1, tests/cases/divider_mismatch.sp).

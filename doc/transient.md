@@ -155,6 +155,28 @@ At VIN 3.0 V the vin current from 30 to 40 us is up to 25.8 uA, against 12 to 21
 
 A rise of vin carries vout to vin, because the pass gate is held by its capacitance to ground while the pass device's source rises. On the fall vout stays high at IL = 0 where the cold corners have not brought it down within 10 us, and at 20 mA it drops by up to 1.47 V.
 
+## The large-signal budget
+
+Step 10 of the sizer (doc/design.md) prints the budget of the architecture's "Large-signal response" for the sizes it writes. It does not judge it yet, because the committed circuit is the one that the large-signal options will replace. For the committed sizes `bin/ldo-sizer size design/ldo.tcl` printed these figures on the commit that added the step.
+
+| Quantity | Value | Basis |
+|---|---|---|
+| time to the undershoot limit | 54.8 ns | 20 mA/us into 100 pF, 300 mV |
+| time to the overshoot limit | 44.7 ns | the same, 200 mV |
+| pass gate swing, divider current to 20 mA | 0.751 V | pass sweep at tt, 27 C, VIN 2.0 V, VSD 0.2 V |
+| pass gate node | 23.1 pF | MP at 20 mA 2.83 pF, C_CC and C_M 19.5 pF, C_D1 0.81 pF |
+| gate charge | 17.4 pC, 317 uA over 54.8 ns | |
+| MU1 at rest and at a 150 mV swing | 0.185 uA and 1.42 uA | detector operating points at ss, 125 C |
+| MO1 at rest and at a 150 mV swing | 0.14 uA and 1.04 uA | the same |
+| gate slew down | 0.127 V/us | MU3 at 1:2 with MU1's excess over MU1R, into C_CC and C_M |
+| gate slew up | 0.135 V/us | twice the first stage's 1.32 uA branch current, into C_CC and C_M |
+| current for 5 V/us | 97.4 uA | into C_CC and C_M |
+| detectors at rest | 0.51 uA | against 1.5 uA for the transient enhancement circuit |
+
+The gate slews at a fortieth of the 5 V/us that the budget asks for in either direction, which agrees with the 0.2 V/us that the load step bench shows. The compensation of doc/loop.md put 16.2 pF of C_M and 3.2 pF of C_CC on the gate, so at the detectors' currents C_M must shrink about tenfold as well as the detectors grow. Tests size-12.1 to size-12.3 hold the figures to a hand calculation, to an operating point of the detectors alone at the gate voltages the step found, and to a transient of the compensation capacitance driven by each current.
+
+The architecture's options (detectors into v1 with replicas, the overshoot detector coupled to vout, the first stage with two followers) are not built yet. A copy of the committed cells with C_D1 from MO1's gate to vout instead of to the pass gate, run through benches/load_step.sp on commit 214d771 at tt, 27 C and ss, 125 C, moved no figure at VIN 2.0 V by more than 6 mV. At VIN 3.0 V the second release overshot by 273 mV at tt, 27 C and 979 mV at ss, 125 C against 1200 mV, but the first release still carried vout within 11 mV of vin, and the first step undershot by 644 mV against 553 mV at tt, 27 C. MO1 cannot sink the 20 mA that the pass device keeps delivering until its gate rises, so coupling it to vout does not replace a fast gate.
+
 ## The transient enhancement circuit
 
 `tclsh benches/probes/trec_variants.tcl` runs the load step bench on copies of the committed cells with one device line of ldo_trec removed, C_D2 (XCD2) or MO1's clamp (XMC), and the line step bench with and without MU1R (XMU1R). It ran on commit e330301. The C_D2 copy is what tests/faults/cd2_removed.patch does to the netlist.
