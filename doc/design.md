@@ -63,7 +63,7 @@ The quiescent current at the hottest temperature is a simulation of the block at
 
 ## Results of the committed design file
 
-From `bin/ldo-sizer size design/ldo.tcl` on commit b05a026, which wrote the committed design/ldo.sizes.tcl.
+From `bin/ldo-sizer size design/ldo.tcl` on commit b05a026, which wrote the committed design/ldo.sizes.tcl, and on commit 028386a for the large-signal budget, which left the sizes as they were.
 
 | Figure | Value |
 |---|---|

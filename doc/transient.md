@@ -157,7 +157,7 @@ A rise of vin carries vout to vin, because the pass gate is held by its capacita
 
 ## The large-signal budget
 
-Step 10 of the sizer (doc/design.md) prints the budget of the architecture's "Large-signal response" for the sizes it writes. It does not judge it yet, because the committed circuit is the one that the large-signal options will replace. For the committed sizes `bin/ldo-sizer size design/ldo.tcl` printed these figures on the commit that added the step.
+Step 10 of the sizer (doc/design.md) prints the budget of the architecture's "Large-signal response" for the sizes it writes. It does not judge it yet, because the committed circuit is the one that the large-signal options will replace. For the committed sizes `bin/ldo-sizer size design/ldo.tcl` printed these figures on commit 028386a.
 
 | Quantity | Value | Basis |
 |---|---|---|
