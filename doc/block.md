@@ -105,20 +105,20 @@ The bench runs by hand from the project's root with `ngspice -b benches/dc.sp`, 
 
 ## Results
 
-These come from `signoff run signoff/ldo.toml` in .ci/run on a fresh clone of commit 4f9eb66, whose netlists are written from the sizer's sizes, at the 17 corners of the lock with VIN = 2.0 and 3.0 V, and 30 mismatch samples at tt, 27 C for each supply. The simulator does not apply the res_xhigh_po temperature coefficients, so the divider and reference currents are those of 27 C at every temperature.
+These come from `signoff run signoff/ldo.toml` in .ci/run on a fresh clone of commit 214d771, whose netlists are written from the sizer's sizes, at the 17 corners of the lock with VIN = 2.0 and 3.0 V, and 30 mismatch samples at tt, 27 C for each supply. The bias resistors are res_high_po and simulated at temperature. The divider and the R_QFG are res_xhigh_po, whose temperature coefficients the simulator does not apply, and doc/temperature.md gives the dc bench with them scaled by hand.
 
 | Row | Limit | Least margin | Where |
 |---|---|---|---|
-| iq | at most 30 uA | 21.55 uA | ss, 125 C, VIN 3.0 V |
-| vout_dropout | at least 1.78 V | 1.7980 V | sf, 125 C |
-| vout_low | at least 1.764 V | 1.7980 V | sf, 125 C, VIN 2.0 V |
-| vout_high | at most 1.836 V | 1.7996 V | ss, -40 C, VIN 3.0 V |
-| vout_low_mc | at least 1.764 V | 1.7877 V | sample 11, VIN 2.0 V |
-| vout_high_mc | at most 1.836 V | 1.8106 V | sample 3, VIN 3.0 V |
-| load_regulation | at most 0.1 mV/mA | 0.0007 mV/mA | fs, 125 C, VIN 3.0 V |
-| line_regulation (stretch) | at most 1 mV/V | 1.38 mV/V, missed | sf, 125 C |
+| iq | at most 30 uA | 21.20 uA | ss, 125 C, VIN 3.0 V |
+| vout_dropout | at least 1.78 V | 1.7984 V | sf, 125 C |
+| vout_low | at least 1.764 V | 1.7984 V | sf, 125 C, VIN 2.0 V |
+| vout_high | at most 1.836 V | 1.7996 V | sf, -40 C, VIN 3.0 V |
+| vout_low_mc | at least 1.764 V | 1.7871 V | sample 8, VIN 2.0 V |
+| vout_high_mc | at most 1.836 V | 1.8088 V | sample 19, VIN 3.0 V |
+| load_regulation | at most 0.1 mV/mA | 0.0024 mV/mA | tt, 27 C with high R and C, VIN 3.0 V |
+| line_regulation (stretch) | at most 1 mV/V | 0.993 mV/V | sf, 125 C |
 
-Three of the 94 runs repeated their transient after a false solution. In the signoff run of the same netlists made before that commit, the gate headroom at rest ran from 0.320 V (fs, 125 C, VIN 3.0 V) to 0.980 V (sf, -40 C, VIN 2.0 V). MO1 rested at 0.077 to 0.125 uA over the corners, highest at ff, 125 C and 0.119 uA at sf, 125 C, VIN 2.0 V, and MU1 at 0.052 to 0.076 uA. MU1R followed MU1 within 2%. Together the three stay under 0.3 uA at every corner, against the budget's 1.5 uA for the transient enhancement devices.
+The figures below this paragraph come from the signoff run of commit 4f9eb66, with the bias resistors of res_xhigh_po. Three of the 94 runs repeated their transient after a false solution. In the signoff run of the same netlists made before that commit, the gate headroom at rest ran from 0.320 V (fs, 125 C, VIN 3.0 V) to 0.980 V (sf, -40 C, VIN 2.0 V). MO1 rested at 0.077 to 0.125 uA over the corners, highest at ff, 125 C and 0.119 uA at sf, 125 C, VIN 2.0 V, and MU1 at 0.052 to 0.076 uA. MU1R followed MU1 within 2%. Together the three stay under 0.3 uA at every corner, against the budget's 1.5 uA for the transient enhancement devices.
 
 With the pass device halved to 72 fingers (tests/faults/pass_w_halved.patch), vout at 20 mA falls to 1.7569 V at sf, 125 C and below 1.78 V at one other corner, and signoff catches the fault on the dropout row.
 
@@ -126,4 +126,3 @@ With the pass device halved to 72 fingers (tests/faults/pass_w_halved.patch), vo
 
 - The loop is not yet held to a phase margin. benches/probes/tian_probe.sp at tt, 27 C, VIN 2.0 V gave 35.8 degrees and 133 kHz at IL = 0, C_L = 100 pF, under the lock's 45 degrees, and 96 to 112 degrees at 1 and 20 mA.
 - A fall of vin from 3.0 to 2.0 V in 40 us at 20 mA reached false solutions in all three steps at tt, 27 C (R_QFG of M13 at 33 kV, and fb at 1114 V). The bench no longer makes that step, and the line step bench must meet it.
-- The characterisation run with the resistor lengths scaled for -40 and 125 C has not been made.

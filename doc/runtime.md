@@ -332,3 +332,18 @@ With KLU the extracted ldo_pass costs three to four times less than with Sparse,
 | startup | startup_us | 33.349 | 33.367 | +0.018 |
 
 The extracted ldo_pass moves no excursion by more than 16.7 mV, no time by more than 0.5 us and iq by no more than 0.015 uA. The second settle_us is unmeasured on both netlists, because vout had not come within 1% of its level by the end of the run (55 us for load_step, 52.3 us for load_step_fast). Both netlists miss the rows' limits in undershoot_mv, overshoot_mv and settle_us, so these runs time the benches on a block that does not yet pass them.
+
+## CI with the transient benches
+
+.ci/run on a fresh clone of commit 214d771, with an empty HOME under `taskset -c 0,1`, ended SIGNOFF OPEN after 19 min 4 s, with the load step, fast load step, line step and start-up benches in signoff/ldo.toml and the bias resistors of res_high_po. report.json gave 891.7 s for spec, 17.5 s for the faults, 32.8 s for pex, 17.2 s for drc and 9.0 s for lvs. It gives no time for each row, so the table takes each run's time from its folder, the time between the deck's writing and the last write of its log. The runs share the two cores, and their sum exceeds the spec time.
+
+| Bench | Runs | Seconds in all | Seconds a run | Longest run |
+|---|---|---|---|---|
+| dc | 94 | 122.0 | 1.3 | 8.5 |
+| loop | 34 | 1377.6 | 40.5 | 72.9 |
+| load_step | 34 | 94.2 | 2.8 | 5.5 |
+| line_step | 27 | 93.0 | 3.4 | 5.3 |
+| load_step_fast | 6 | 72.7 | 12.1 | 13.2 |
+| startup | 6 | 13.3 | 2.2 | 2.4 |
+
+The transient benches add about 270 s of runs, under half the loop bench's share. One load_step run on the schematic took 2.8 s on average, within the 10 s share, which the extracted ldo_pass misses as the section above gives.
