@@ -173,7 +173,7 @@ Step 10 of the sizer (doc/design.md) prints the budget of the architecture's "La
 | current for 5 V/us | 97.4 uA | into C_CC and C_M |
 | detectors at rest | 0.51 uA | against 1.5 uA for the transient enhancement circuit |
 
-The gate slews at a fortieth of the 5 V/us that the budget asks for in either direction, which agrees with the 0.2 V/us that the load step bench shows. The compensation of doc/loop.md put 16.2 pF of C_M and 3.2 pF of C_CC on the gate, so at the detectors' currents C_M must shrink about tenfold as well as the detectors grow. C_M cannot shrink within the present compensation. Copies of the cells of commit a97e18a with C_M of 4 and of 8 units in place of 20, run through benches/loop.sp at tt, 27 C and sf, 125 C at VIN 2.0 V and at ff, 125 C and ss, -40 C at VIN 3.0 V, read least margins of 8.2 degrees with 4 units (ss, -40 C, IL = 1 mA, C_L = 100 pF) and 13.9 degrees with 8 units (sf, 125 C, IL = 0, C_L = 100 pF). The large-signal circuit therefore comes with a new compensation. Tests size-12.1 to size-12.3 hold the figures to a hand calculation, to an operating point of the detectors alone at the gate voltages the step found, and to a transient of the compensation capacitance driven by each current.
+The gate slews at a fortieth of the 5 V/us that the budget asks for in either direction, which agrees with the 0.2 V/us that the load step bench shows. The compensation of doc/loop.md put 16.2 pF of C_M and 3.2 pF of C_CC on the gate, so at the detectors' currents C_M must shrink about tenfold as well as the detectors grow. C_M cannot shrink within the present compensation. Copies of the cells of commit a97e18a with C_M of 4 and of 8 units in place of 20, run through benches/loop.sp at tt, 27 C and sf, 125 C at VIN 2.0 V and at ff, 125 C and ss, -40 C at VIN 3.0 V, read least margins of 8.2 degrees with 4 units (ss, -40 C, IL = 1 mA, C_L = 100 pF) and 13.9 degrees with 8 units (sf, 125 C, IL = 0, C_L = 100 pF). A grid of 32 variants with C_M of 1 or 2 units and C_CC of 1 or 2 units, so that C_M and C_CC together stay near the 2 pF that the architecture allows, R_CC of 30 or 100 um, C_CB of 22 or 40 units and R_M of 40 or 100 um, run the same way at the same four corners on copies of the cells of commit e2f3f04, found no variant that the bench could measure at every condition. 83 of the 128 runs left a condition unmeasured, most of them oscillating, and the other 45 read a least margin of 10.1 degrees at most. The large-signal circuit therefore comes with a new compensation, not with smaller capacitors in the present one. Tests size-12.1 to size-12.3 hold the figures to a hand calculation, to an operating point of the detectors alone at the gate voltages the step found, and to a transient of the compensation capacitance driven by each current.
 
 The architecture's options (detectors into v1 with replicas, the overshoot detector coupled to vout, the first stage with two followers) are not built yet. A copy of the committed cells with C_D1 from MO1's gate to vout instead of to the pass gate, run through benches/load_step.sp on commit 214d771 at tt, 27 C and ss, 125 C, moved no figure at VIN 2.0 V by more than 6 mV. At VIN 3.0 V the second release overshot by 273 mV at tt, 27 C and 979 mV at ss, 125 C against 1200 mV, but the first release still carried vout within 11 mV of vin, and the first step undershot by 644 mV against 553 mV at tt, 27 C. MO1 cannot sink the 20 mA that the pass device keeps delivering until its gate rises, so coupling it to vout does not replace a fast gate.
 
