@@ -141,11 +141,12 @@ test temperature-3.2 {the scaled copy multiplies res_xhigh_po lengths and leaves
 } -result {1 7 1 {} {XRF1_1 sense fb vss sky130_fd_pr__res_xhigh_po_1p41 l=78}}
 
 test temperature-3.3 {a scaled copy is refused in cells/ by the command and by the writer} -body {
-    set status [catch {exec tclsh bin/ldo-sizer netlist [file join $work absent.tcl] --temperature 125 --corner typical} message]
+    set before [file mtime [file join $root cells ldo.spice]]
+    set status [catch {exec tclsh bin/ldo-sizer netlist design/ldo.sizes.tcl --temperature 125 --corner typical} message]
     # empty sizes fail in the first cell's writer before any file is opened
-    list $status [string match "*never written into cells/*" $message] \
+    list $status [string match "*never written into cells/*" $message] [expr {[file mtime [file join $root cells ldo.spice]] == $before}] \
         [catch {ldosizer::netlist::write {} x [file join $root build .. cells] 125 typical} refusal] $refusal
-} -result {1 1 1 {a copy scaled for 125 C is never written into cells/; name another folder}}
+} -result {1 1 1 1 {a copy scaled for 125 C is never written into cells/; name another folder}}
 
 test temperature-3.4 {an unknown resistor corner is refused} -body {
     ldosizer::temperature::factor slow 125

@@ -267,17 +267,22 @@ proc ldosizer::ngspice::run {deck folder args} {
         dict unset args -unmeasured
     }
     set name [stage $deck $folder {*}$args]
+    lassign [one_thread $folder [list exec $program -b $name >& run.log]] status message
+    return [collect $deck $folder $status $message $figures $unmeasured]
+}
 
+# Runs a command in the run's folder with OpenMP held to one thread, and
+# returns its catch status and result.
+proc ldosizer::ngspice::one_thread {folder command} {
     set here [pwd]
     cd $folder
     set saved [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
-    set status [catch {exec $program -b $name >& run.log} message]
+    set status [catch {uplevel 1 $command} result]
     cd $here
     unset ::env(OMP_NUM_THREADS)
     array set ::env $saved
-
-    return [collect $deck $folder $status $message $figures $unmeasured]
+    return [list $status $result]
 }
 
 # Writes the prepared deck and a one-thread .spiceinit into a fresh folder
@@ -311,14 +316,7 @@ proc ldosizer::ngspice::stage {deck folder args} {
 # channel to collect.
 proc ldosizer::ngspice::start {folder name} {
     variable program
-    set here [pwd]
-    cd $folder
-    set saved [array get ::env OMP_NUM_THREADS]
-    set ::env(OMP_NUM_THREADS) 1
-    set status [catch {open [list | $program -b $name 2>@1] r} channel]
-    cd $here
-    unset ::env(OMP_NUM_THREADS)
-    array set ::env $saved
+    lassign [one_thread $folder [list open [list | $program -b $name 2>@1] r]] status channel
     if {$status} {
         return -code error -errorcode {LDOSIZER NGSPICE} "[file join $folder $name]: ngspice did not start: $channel"
     }

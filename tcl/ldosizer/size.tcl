@@ -986,14 +986,7 @@ proc ldosizer::size::hot_estimates {design result folder} {
     close $channel
     set sizes [ldosizer::sizes::read $sizes_path]
     ldosizer::netlist::write $sizes $sizes_path [file join $folder cells]
-    set channel [open $rest_deck]
-    set deck [::read $channel]
-    close $channel
-    set deck [string map [list ".include cells/" ".include [file join $folder cells]/"] $deck]
-    set copy [file join $folder block_rest.sp]
-    set channel [open $copy w]
-    puts -nonewline $channel $deck
-    close $channel
+    set copy [ldosizer::temperature::bench_copy $rest_deck [file join $folder cells] [file join $folder block_rest.sp]]
 
     set estimates {}
     foreach {process resistors} {tt tt ss tt ff tt sf tt fs tt tt ll} {
