@@ -980,10 +980,7 @@ proc ldosizer::size::hot_estimates {design result folder} {
 
     file delete -force $folder
     file mkdir $folder
-    set sizes_path [file join $folder ldo.sizes.tcl]
-    set channel [open $sizes_path w]
-    puts -nonewline $channel [text $design $result $sizes_path]
-    close $channel
+    set sizes_path [write $design $result [file join $folder ldo.sizes.tcl] [file join $folder ldo.sizes.tcl]]
     set sizes [ldosizer::sizes::read $sizes_path]
     ldosizer::netlist::write $sizes $sizes_path [file join $folder cells]
     set copy [ldosizer::temperature::bench_copy $rest_deck [file join $folder cells] [file join $folder block_rest.sp]]
