@@ -118,6 +118,8 @@ These come from `signoff run signoff/ldo.toml` in .ci/run on a fresh clone of co
 | load_regulation | at most 0.1 mV/mA | 0.0024 mV/mA | tt, 27 C with high R and C, VIN 3.0 V |
 | line_regulation (stretch) | at most 1 mV/V | 0.993 mV/V | sf, 125 C |
 
+Line regulation fails its stretch limit at sf, 125 C with low resistors and capacitors, a crossing outside the lock's corners.
+
 The figures below this paragraph come from the signoff run of commit 4f9eb66, with the bias resistors of res_xhigh_po. Three of the 94 runs repeated their transient after a false solution. In the signoff run of the same netlists made before that commit, the gate headroom at rest ran from 0.320 V (fs, 125 C, VIN 3.0 V) to 0.980 V (sf, -40 C, VIN 2.0 V). MO1 rested at 0.077 to 0.125 uA over the corners, highest at ff, 125 C and 0.119 uA at sf, 125 C, VIN 2.0 V, and MU1 at 0.052 to 0.076 uA. MU1R followed MU1 within 2%. Together the three stay under 0.3 uA at every corner, against the budget's 1.5 uA for the transient enhancement devices.
 
 With the pass device halved to 72 fingers (tests/faults/pass_w_halved.patch), vout at 20 mA falls to 1.7569 V at sf, 125 C and below 1.78 V at one other corner, and signoff catches the fault on the dropout row.
